@@ -1,0 +1,22 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUN := build/signoff/bastrel.sim.dc/spec/dc
+
+.PHONY: run test signoff check clean
+
+run:
+	signoff sim signoff/bastrel.toml dc --corner tt
+	$(PYTHON) scripts/plot_run.py $(RUN)/tt_xin_0.5/waves.txt doc/modulator_tt.png
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work began, and again when integration
+changed it. Each row gives a failing case that was worked through, its severity, the fix and the run
+that covers it. Runs named ``signoff run`` are the whole sign-off run of ``signoff/bastrel.toml`` in
+CI, at tt, ss_cold and ff_hot unless a corner is named.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The clock generator asked for a clock at three times the sample rate. With the specified
+       1.024 MHz clock the modulator sampled at 341 kHz (OSR 85), and the kT/C term alone rose to
+       7.4 uVrms.
+     - blocks
+     - clk is taken at fs. p2 is the low half of clk, and a bias-timed delay t_d splits the high half
+       into p3 and p1.
+     - every modulator bench runs on 1.024 MHz or 256 kHz (``bench/modulator.inc``)
+   * - 2
+     - Integrator 2 through steps of +-0.8 FS wanted 1.2 to 1.37 V at its output, its lift capacitor
+       fell short and its summing nodes reached -0.02 to 0.03 V at the corners.
+     - blocks
+     - Integrator 2 rescaled (C_I2 4 pF, C_S2 1 pF, C_D2 0.4 pF, C_L2 2.5 pF), S_R2 closes before O1
+       falls and S_Z2 before S_U2.
+     - sumnode_fast, sumnode_slow
+   * - 3
+     - OTA1 could not source the current that the P1 ramp pulls out of S1 (about 105 uA against 44 uA
+       from a class-A stage), so S1 fell to -29 to -48 mV at ff_hot.
+     - blocks
+     - Class-AB output stage, P1 ramp of 110 ns, a1 = 0.2.
+     - sumnode rows, settle_fast, settle_slow, stab rows
+   * - 4
+     - The start of p2 sent O1 to its floor while P1 was still high, and settling took 359 ns fast and
+       1.38 us slow at ss_cold with the bias 30 % low.
+     - blocks
+     - The P1 ramp starts as S_R1 closes, and OTA1's GBW is set at ss_cold with slow passives.
+     - settle_fast, settle_slow at ss_cold
+   * - 5
+     - S_U opens last, so its channel charge (about 1 fC on N1, 1 mV at the input) is not stored by
+       the double sampling.
+     - blocks
+     - Half-size dummy on N clocked in antiphase, C_C1 raised to 3 pF.
+     - offset (30 mismatch samples at tt), stab_fast, stab_slow
+   * - 6
+     - The name "reset switch" had been given to the switch from O to N, whereas the switch whose
+       source the level-shift capacitor protects is the one between X and S.
+     - blocks
+     - Switches renamed S_R (X to S), S_U (O to N) and S_Z (S to vlo); the summing-node rows take
+       S, N and X.
+     - sumnode rows
+   * - 7
+     - A transient started from an operating point leaves about -9.6 pC on the X1 island, which 32
+       discarded cycles do not flush (up to 3.7 % FS of DC error).
+     - blocks
+     - An on-chip clear holds both integrators until the bias is ready and two clocks have passed.
+       Benches ramp the supply and decode only after the clear.
+     - dc, func_wide, func_slow, sumnode rows
+   * - 8
+     - Recovering vlo to 1 mV within 150 ns needed a 23 to 45 uA buffer and broke the power row.
+     - costs margin
+     - vlo only has to keep the summing nodes up, because its error at the end of p1 reaches the
+       integrator as a first difference.
+     - power, sumnode rows
+   * - 9
+     - The noise bench as planned read about 20 % low, because the p1 sample is taken at unity gain and
+       the whole capacitance of S1 and N1 was not counted.
+     - costs margin
+     - ``bench/noise.py`` takes both samples from .noise in their own configurations with their
+       correlation, and measures the capacitance of S1 in the circuit.
+     - noise_fast, noise_slow
+   * - 10
+     - The transistor rows imply about 30 whole-modulator runs of 160 cycles, close to the CI budget.
+     - costs margin
+     - Maximum time step set per mode, offset on integrator 1 alone, planted faults on block benches.
+     - CPU time of one 160-cycle run and the wall time of CI, recorded in the README
