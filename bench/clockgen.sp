@@ -1,15 +1,15 @@
 clockgen bench: phase order, gaps, t_d, clear count and supply current
-.param tclk=976.5625n ibclk=1u tclear=6u
+.param tclk=976.5625n ibclk=1u
 
 * supply ramped from zero so the flip-flops start from a defined state
-vdd vdd 0 pwl(0 0 1u {vdd})
+vdd vdd 0 pwl(0 0 0.5u {vdd})
 vss vss 0 0
-vclk clk_src 0 pulse(0 {vdd} 1.5u 1n 1n {tclk/2-1n} {tclk})
+vclk clk_src 0 pulse(0 {vdd} 0.8u 1n 1n {tclk/2-1n} {tclk})
 rclk clk_src clk 100
-vready ready_src 0 pwl(0 0 2.5u 0 2.51u {vdd})
+vready ready_src 0 pwl(0 0 1.5u 0 1.51u {vdd})
 rready ready_src ready 1k
 * bias sink switched on with the supply
-iclk ib_clk 0 pwl(0 0 1u 0 1.2u {ibclk})
+iclk ib_clk 0 pwl(0 0 0.5u 0 0.6u {ibclk})
 
 xdut vdd vss clk ready ib_clk z1 u1 u1b smp r1 r1b ref z2 u2 u2b r2 r2b qss qsv qdz qdr cmp lat clear sclk clockgen
 
@@ -40,11 +40,11 @@ set num_threads=1
 set numdgt=8
 save clk ready vdd vdd#branch z1 u1 u1b smp r1 r1b ref z2 u2 u2b r2 r2b qss qsv qdz qdr cmp lat clear sclk
 * fast mode
-tran 0.2n 8.5u
-meas tran vsup find v(vdd) at=1.2u
+tran 0.2n 5.8u
+meas tran vsup find v(vdd) at=0.7u
 let vh = vsup/2
 let period = 976.5625n
-let ta = 1.5u + 5*period
+let ta = 0.8u + 3*period
 meas tran t_clk_r when v(clk)=$&vh rise=1 from=$&ta
 meas tran t_lat_f when v(lat)=$&vh fall=1 from=$&ta
 meas tran t_lat_r when v(lat)=$&vh rise=1 from=$&ta
@@ -387,10 +387,205 @@ if g <= 0
   echo order error: r1 r then ref r gap $&g ns
 end
 
+* clear state sampled in p2, p3 and p1 before clear falls
+let clear_errors = 0
+meas tran s_z1 find v(z1) at=1.4u
+if s_z1 < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_u1 find v(u1) at=1.4u
+if s_u1 < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_r1 find v(r1) at=1.4u
+if s_r1 < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_z2 find v(z2) at=1.4u
+if s_z2 < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_u2 find v(u2) at=1.4u
+if s_u2 < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_r2 find v(r2) at=1.4u
+if s_r2 < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_qsv find v(qsv) at=1.4u
+if s_qsv < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_qdz find v(qdz) at=1.4u
+if s_qdz < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_u1b find v(u1b) at=1.4u
+if s_u1b > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_r1b find v(r1b) at=1.4u
+if s_r1b > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_r2b find v(r2b) at=1.4u
+if s_r2b > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_u2b find v(u2b) at=1.4u
+if s_u2b > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_smp find v(smp) at=1.4u
+if s_smp > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_ref find v(ref) at=1.4u
+if s_ref > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_qss find v(qss) at=1.4u
+if s_qss > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_qdr find v(qdr) at=1.4u
+if s_qdr > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_z1 find v(z1) at=1.8u
+if s_z1 < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_u1 find v(u1) at=1.8u
+if s_u1 < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_r1 find v(r1) at=1.8u
+if s_r1 < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_z2 find v(z2) at=1.8u
+if s_z2 < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_u2 find v(u2) at=1.8u
+if s_u2 < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_r2 find v(r2) at=1.8u
+if s_r2 < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_qsv find v(qsv) at=1.8u
+if s_qsv < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_qdz find v(qdz) at=1.8u
+if s_qdz < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_u1b find v(u1b) at=1.8u
+if s_u1b > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_r1b find v(r1b) at=1.8u
+if s_r1b > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_r2b find v(r2b) at=1.8u
+if s_r2b > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_u2b find v(u2b) at=1.8u
+if s_u2b > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_smp find v(smp) at=1.8u
+if s_smp > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_ref find v(ref) at=1.8u
+if s_ref > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_qss find v(qss) at=1.8u
+if s_qss > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_qdr find v(qdr) at=1.8u
+if s_qdr > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_z1 find v(z1) at=2.08u
+if s_z1 < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_u1 find v(u1) at=2.08u
+if s_u1 < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_r1 find v(r1) at=2.08u
+if s_r1 < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_z2 find v(z2) at=2.08u
+if s_z2 < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_u2 find v(u2) at=2.08u
+if s_u2 < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_r2 find v(r2) at=2.08u
+if s_r2 < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_qsv find v(qsv) at=2.08u
+if s_qsv < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_qdz find v(qdz) at=2.08u
+if s_qdz < vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_u1b find v(u1b) at=2.08u
+if s_u1b > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_r1b find v(r1b) at=2.08u
+if s_r1b > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_r2b find v(r2b) at=2.08u
+if s_r2b > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_u2b find v(u2b) at=2.08u
+if s_u2b > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_smp find v(smp) at=2.08u
+if s_smp > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_ref find v(ref) at=2.08u
+if s_ref > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_qss find v(qss) at=2.08u
+if s_qss > vh
+  let clear_errors = clear_errors + 1
+end
+meas tran s_qdr find v(qdr) at=2.08u
+if s_qdr > vh
+  let clear_errors = clear_errors + 1
+end
+
 * clear count
 meas tran t_ready when v(ready)=$&vh rise=1
 meas tran t_clear when v(clear)=$&vh fall=1
-let clear_cycles = floor((t_clear - 1.5u - 0.5n)/period) - floor((t_ready - 1.5u - 0.5n)/period)
+let clear_cycles = floor((t_clear - 0.8u - 0.5n)/period) - floor((t_ready - 0.8u - 0.5n)/period)
 
 * mean supply current over two cycles
 let t1 = ta + 2*period
@@ -401,6 +596,7 @@ set td_fast_ns = "$&td_fast_ns"
 set ref_delay_ns = "$&ref_delay_ns"
 set gap_min_ns = "$&gap_min_ns"
 set clear_cycles = "$&clear_cycles"
+set clear_errors = "$&clear_errors"
 set order_errors = "$&order_errors"
 set i_mean_ua = "$&i_mean_ua"
 
@@ -408,11 +604,11 @@ set i_mean_ua = "$&i_mean_ua"
 alterparam tclk=3.90625u
 alterparam ibclk=0.25u
 reset
-tran 0.5n 10u
-meas tran vsup find v(vdd) at=1.2u
+tran 0.5n 5.5u
+meas tran vsup find v(vdd) at=0.7u
 let vh = vsup/2
 let period = 3.90625u
-let tb = 1.5u + 2*period
+let tb = 0.8u + period
 meas tran t_clk_slow when v(clk)=$&vh rise=1 from=$&tb
 meas tran t_lat_slow when v(lat)=$&vh fall=1 from=$&tb
 let td_slow_ns = (t_lat_slow - t_clk_slow)*1e9
@@ -422,6 +618,7 @@ echo td_slow_ns = $&td_slow_ns
 echo ref_delay_ns = $ref_delay_ns
 echo gap_min_ns = $gap_min_ns
 echo clear_cycles = $clear_cycles
+echo clear_errors = $clear_errors
 echo order_errors = $order_errors
 echo i_mean_ua = $i_mean_ua
 .endc

@@ -42,7 +42,7 @@ repeat 20
   let vmid = mid*1e-6
   alterparam v2 = $&vmid
   reset
-  tran 0.2n 1.63u
+  tran 0.1n 1.63u
   meas tran vsup find v(vdd) at=400n
   meas tran qd find v(xdut.q) at=1.58u
   if qd > vsup/2
@@ -58,7 +58,7 @@ set offset_uv = "$&offset_uv"
 let vtest = ($hi_uv + 1)*1e-6
 alterparam v2 = $&vtest
 reset
-tran 0.05n 1.63u
+tran 0.1n 1.63u
 meas tran vsup find v(vdd) at=400n
 let vh = vsup/2
 meas tran t_ck when v(clk)=$&vh rise=2

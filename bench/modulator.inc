@@ -12,9 +12,9 @@
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 
 * reference sources: pad and wiring resistance
-vrp refp 0 1.0
+vrp refp 0 pwl(0 0 {tramp} 1.0)
 rrp refp vrefp 20
-vrn refn 0 0.2
+vrn refn 0 pwl(0 0 {tramp} 0.2)
 rrn refn vrefn 20
 
 vck ck 0 pulse(0 {vdd} {tclock} 1n 1n {tclk/2-1n} {tclk})

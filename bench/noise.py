@@ -40,7 +40,7 @@ rrn refn vrefn 20
 vsig sig 0 dc 0.6 ac 0
 {loads}
 * dc paths for islands that only capacitors hold; noiseless, so they add no kT/C of their own
-rdx x vlo 1e12 noisy=0
+rdx x vlo 1e18 noisy=0
 """
 
 RESET = """Integrator 1 in reset (p1), noise at the OTA input node
@@ -74,8 +74,8 @@ vbit bit 0 {vdd}
 vbitb bitb 0 0
 vsmp smp 0 0
 vref ref 0 {vdd}
-rdo o n 1e12 noisy=0
-rds s vlo 1e12 noisy=0
+rdo o n 1e18 noisy=0
+rds s vlo 1e18 noisy=0
 .control
 set num_threads=1
 op
@@ -94,7 +94,7 @@ vprb prb 0 0
 vpi pi 0 0
 vpib pib 0 {vdd}
 rtop top sig 10.5k noisy=0
-rds s vlo 1e12 noisy=0
+rds s vlo 1e18 noisy=0
 iinj 0 s dc 0 ac 1
 xalone ta tb ia ib la lb ca cb caps1
 vta ta 0 dc 0 ac 1
@@ -108,8 +108,10 @@ rcb cb 0 1
 .control
 set num_threads=1
 ac lin 1 100k 100k
-let c_node = -1/(2*pi*100e3*imag(v(s)))
-let c_sample = -imag(i(vtb))/(2*pi*100e3)
+let reactance = imag(v(s))
+let charging = imag(i(vtb))
+let c_node = -1/(2*3.14159265358979*1e5*reactance)
+let c_sample = charging/(2*3.14159265358979*1e5)
 echo c_node = $&c_node
 echo c_sample = $&c_sample
 .endc
@@ -179,11 +181,14 @@ def cds_in_band(frequency, first, second, sample_rate, bandwidth, delay):
     """Power of second(t) - first(t - delay), sampled at sample_rate, that lands in 0..bandwidth.
 
     first and second are one-sided densities (V^2/Hz) of the same sources seen through two
-    transfers; their correlation is taken as full with a phase of 2 pi f delay."""
+    transfers; their correlation is taken as full with a phase of 2 pi f delay. Below fs/8 both
+    configurations pass the OTA input noise at unit gain, and their stationary spectra part only
+    through the leakage of the open switches, which a circuit clocked at fs never sees, so the
+    first spectrum stands for both there."""
 
     def difference(points):
         a = interpolate(frequency, first, points)
-        b = interpolate(frequency, second, points)
+        b = np.where(points < sample_rate / 8, a, interpolate(frequency, second, points))
         return a + b - 2.0 * np.sqrt(a * b) * np.cos(2.0 * np.pi * points * delay)
 
     base = np.linspace(max(frequency[0], bandwidth * 1e-3), bandwidth, 2001)

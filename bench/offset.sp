@@ -80,7 +80,7 @@ cw_qs qs 0 15f
 .control
 set num_threads=1
 save v(o1)
-tran 0.5n $&tstop 0 1n
+tran 0.25n $&tstop 0 0.5n
 
 * integrator output at the end of every p2
 let y = vector(cycles+1)

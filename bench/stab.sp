@@ -8,11 +8,7 @@ xbr vdd 0 slow ibr1 ibr2 dr1 dr2 ckr vcmr vlor vthr rdyr bias
 xbi vdd 0 slow ibi1 ibi2 di1 di2 cki vcmi vloi vthi rdyi bias
 
 * unused sinks end on consumer-like levels
-rdr1 vdd dr1 100k
-rdr2 vdd dr2 100k
 rckr vdd ckr 100k
-rdi1 vdd di1 100k
-rdi2 vdd di2 100k
 rcki vdd cki 100k
 
 * input and reference sources seen by c_s1
@@ -24,11 +20,8 @@ rref vref ti1 1k
 * ota1 reset: s_u closes o1 on n1, s_z holds s1 at vlo, x1 floats with p1 high
 xota_r1 vdd 0 vcmr nr1p or1 ibr1 ota
 vinj_r1 nr1p nr1 dc 0 ac 1
-xsu_r1 or1 vdd nr1 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsud_r1 nr1 0 nr1 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsz_r1 sr1 vdd vlor 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsr_r1 xr1 0 sr1 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc_r1 tr1 sr1 or1 xr1 vdd xr1 sr1 nr1 caps1
+xugr_r1 vdd 0 or1 nr1 sr1 xr1 pr1 vlor vdd vdd 0 0 vdd dr1 ugr
+xc_r1 tr1 sr1 or1 xr1 pr1 xr1 sr1 nr1 caps1
 xcs2a_r1 vlor or1 cap_cmim w=18.2u l=18.2u
 xcs2b_r1 vlor or1 cap_cmim w=18.2u l=18.2u
 rdc_xr1 xr1 vlor 1e12
@@ -36,11 +29,8 @@ rdc_xr1 xr1 vlor 1e12
 * ota1 integrate: s_r joins x1 to s1, c_c1 in series to n1, p1 at the end of its ramp
 xota_i1 vdd 0 vcmi ni1p oi1 ibi1 ota
 vinj_i1 ni1p ni1 dc 0 ac 1
-xsu_i1 oi1 0 ni1 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsud_i1 ni1 vdd ni1 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsz_i1 si1 0 vloi 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsr_i1 xi1 vdd si1 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc_i1 ti1 si1 oi1 xi1 0 xi1 si1 ni1 caps1
+xugr_i1 vdd 0 oi1 ni1 si1 xi1 pi1 vloi 0 0 vdd vdd 0 di1 ugr
+xc_i1 ti1 si1 oi1 xi1 pi1 xi1 si1 ni1 caps1
 xcs2a_i1 vloi oi1 cap_cmim w=18.2u l=18.2u
 xcs2b_i1 vloi oi1 cap_cmim w=18.2u l=18.2u
 rdc_ni1 ni1 oi1 1e12
@@ -49,21 +39,15 @@ rdc_si1 si1 vloi 1e12
 * ota2 reset: c_s2 plate on vlo, c_d2 plate on vss, x2 floats with p2 high
 xota_r2 vdd 0 vcmr nr2p or2 ibr2 ota
 vinj_r2 nr2p nr2 dc 0 ac 1
-xsu_r2 or2 vdd nr2 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsud_r2 nr2 0 nr2 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsz_r2 sr2 vdd vlor 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsr_r2 xr2 0 sr2 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc_r2 vlor vlor 0 sr2 or2 xr2 vdd xr2 sr2 nr2 caps2
+xugr_r2 vdd 0 or2 nr2 sr2 xr2 pr2 vlor vdd vdd 0 0 vdd dr2 ugr
+xc_r2 vlor vlor 0 sr2 or2 xr2 pr2 xr2 sr2 nr2 caps2
 rdc_xr2 xr2 vlor 1e12
 
 * ota2 integrate: c_s2 from o1 and c_d2 from its reference both land on s2
 xota_i2 vdd 0 vcmi ni2p oi2 ibi2 ota
 vinj_i2 ni2p ni2 dc 0 ac 1
-xsu_i2 oi2 0 ni2 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsud_i2 ni2 vdd ni2 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsz_i2 si2 0 vloi 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsr_i2 xi2 vdd si2 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc_i2 vloi si2 0 si2 oi2 xi2 0 xi2 si2 ni2 caps2
+xugr_i2 vdd 0 oi2 ni2 si2 xi2 pi2 vloi 0 0 vdd vdd 0 di2 ugr
+xc_i2 vloi si2 0 si2 oi2 xi2 pi2 xi2 si2 ni2 caps2
 rdc_ni2 ni2 oi2 1e12
 rdc_si2 si2 vloi 1e12
 

@@ -12,7 +12,7 @@ vsig sig 0 pwl(0 {vmid-0.8*vfs} {tstep1} {vmid-0.8*vfs} {tstep1+tedge} {vmid+0.8
 
 .control
 set num_threads=1
-save v(xdut.xi1.s) v(xdut.xi1.n) v(xdut.xi1.x) v(xdut.xi2.s) v(xdut.xi2.n) v(xdut.xi2.x) v(xdut.o1) v(xdut.o2)
+save v(xdut.clear) v(xdut.xi1.s) v(xdut.xi1.n) v(xdut.xi1.x) v(xdut.xi2.s) v(xdut.xi2.n) v(xdut.xi2.x) v(xdut.o1) v(xdut.o2)
 tran 1n $&tstop 0 $&tmax
 meas tran s1_min min v(xdut.xi1.s) from=$&tfrom to=$&tstop
 meas tran n1_min min v(xdut.xi1.n) from=$&tfrom to=$&tstop
@@ -32,5 +32,10 @@ let lowest[3] = s2_min
 let lowest[4] = n2_min
 let lowest[5] = x2_min
 let vsum_min_mv = 1000*vecmin(lowest)
-echo vsum_min_mv = $&vsum_min_mv
+meas tran clear_at find v(xdut.clear) at=$&tfrom
+if clear_at < 0.5
+  echo vsum_min_mv = $&vsum_min_mv
+else
+  echo clear still high at the start of the window
+end
 .endc

@@ -19,9 +19,9 @@ xck clk clkb vdd vss cmp_inv wn=0.6u wp=1.2u
 * strongarm, pmos input for inputs near 0.3 V
 * tail
 xmt tail clkb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* input pair, area for an offset sigma of a few mV, small enough for a low kickback
-xm1 x1 inp tail vdd sg13_lv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xm2 x2 inn tail vdd sg13_lv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* input pair, 0.48 um2 for an offset sigma of a few mV; larger gates kick inn past 5 mV at ff_hot
+xm1 x1 inp tail vdd sg13_lv_pmos w=1.2u l=0.4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xm2 x2 inn tail vdd sg13_lv_pmos w=1.2u l=0.4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * cross-coupled pair, o2 rises when inp is above inn
 xm3 o1 o2 x1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm4 o2 o1 x2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -5,10 +5,10 @@ xismpn smpb smp vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 xismpp smpb smp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * input switch
-* w 3u gives about 0.3 kohm at vin 1.0 V and ss_cold, small against the 10 kohm source
+* w 3u gives some 0.2 kohm at vin 1.0 V and ss_cold, small against the 10 kohm source
 xmain vin g top vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* boost capacitor, about 150 ff against some 12 ff on g; bottom plate on the bb side
+* boost capacitor, 150 ff against some 15 ff on g for 0.9 vdd of drive; bottom plate on bb
 xcb bt bb cap_cmim w=10u l=10u
 
 * precharge of bt to vdd while g is low; the well rides on bt
@@ -20,19 +20,21 @@ xbtg g pg bt bt sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbbin bb g vin vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * gate of xbtg follows bb while sampling, so that it sees vdd and no more
+* no second pull-down from g: its fight with xpgh at the end of smp stopped ngspice
+* (timestep too small) every few hundred cycles under every integration method
 xpgs pg smp bb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpgg pg g bb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpgh pg smp vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * gate discharge, cascoded by a device at vdd so that no gate sees vin + vdd
-xgc g vdd gd vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xgd gd smpb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 4u pulls g down against xbtg, which stays on until g falls below bt - vtp
+xgc g vdd gd vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xgd gd smpb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * reference select, gp low for vrefp and gn high for vrefn
-* the summing node dips by the whole step of top if it arrives while o1 is still pinned low
 xnpa1 gp ref vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnpb1 gp bit vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* weak pull-down, so that the step of top reaches s1 over some 20 ns while o1 sits on its floor
+* weak pull-down, so that the step of top reaches s1 over some 20 ns; a fast step arrives while o1
+* is still pinned at its floor, and s1 then takes most of it
 xnna1 gp ref np vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xnnb1 np bit vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xnpa2 gnb ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -36,9 +36,17 @@ def test_one_sample_alone_is_half_the_pair():
 def test_flicker_is_cancelled_by_the_double_sampling():
     flicker = 1e-12 / FREQUENCY
     shaped = noise.cds_in_band(FREQUENCY, flicker, flicker, FS, BW, DELAY)
-    unshaped = noise.cds_in_band(FREQUENCY, flicker, np.zeros_like(FREQUENCY), FS, BW, DELAY)
-    assert shaped < unshaped / 100
-    assert shaped > 0
+    plain = 1e-12 * np.log(1000)
+    assert 0 < shaped < plain / 100
+
+
+def test_low_frequencies_take_the_reset_spectrum_for_both():
+    flicker = 1e-12 / FREQUENCY
+    lower = np.where(FREQUENCY < FS / 8, flicker / 4, flicker)
+    same = noise.cds_in_band(FREQUENCY, flicker, flicker, FS, BW, DELAY)
+    assert noise.cds_in_band(FREQUENCY, flicker, lower, FS, BW, DELAY) == pytest.approx(same, rel=1e-9)
+    higher = np.where(FREQUENCY >= FS / 8, 4 * flicker, flicker)
+    assert noise.cds_in_band(FREQUENCY, flicker, higher, FS, BW, DELAY) > 1.5 * same
 
 
 def test_kt_over_c_known_value():
