@@ -120,26 +120,29 @@ xh5 nd4 nd5 vdd vss cg_gap
 * p3 phases
 xref c0 c4 ref vdd vss cg_nor2 wn=0.3u wp=0.9u
 xlat nc1 d0 lat vdd vss cg_nor2 wn=0.3u wp=0.9u
-xqdz nc2 d0f qdz vdd vss cg_nor2 wn=0.3u wp=0.9u
-xz2 nc3 d0f z2 vdd vss cg_nor2 wn=0.3u wp=0.9u
+* s_z2 holds s2 before the plate of c_d2 falls, so that s2 and n2 never dip below ground
+xz2 nc2 d0f z2 vdd vss cg_nor2 wn=0.3u wp=0.9u
+xqdz nc3 d0f qdz vdd vss cg_nor2 wn=0.3u wp=0.9u
 xu2b c4 nd1 u2b vdd vss cg_nand2
 xu2 u2b u2 vdd vss cg_inv wn=0.3u wp=0.6u
 xr2b r2 nc2 r2b vdd vss cg_nor2 wn=0.3u wp=0.9u
 
 * p1 and p2 phases
 xr2 c1 nd2 nclr r2 vdd vss cg_nand3
-xqdr c1 nd3 qdr vdd vss cg_nand2
+xqdr c1 nd2 qdr vdd vss cg_nand2
 
 * p1 phases
-xr1b nd1 nc3 r1b vdd vss cg_nor2 wn=0.3u wp=0.9u
+* the lift of p1 pushes o1 up for some 20 ns, so c_s2 must have left vlo before it
+xr1b nd3 nc3 r1b vdd vss cg_nor2 wn=0.3u wp=0.9u
 * qss and z1 open straight from ckb, ahead of every other p2 edge
-xqss nd3 ckb qss vdd vss cg_nor2 wn=0.3u wp=0.9u
+xqss nd1 ckb qss vdd vss cg_nor2 wn=0.3u wp=0.9u
 xz1 nd4 ckb nclr z1 vdd vss cg_oai21
 xu1 nd4 nc1 nclr u1 vdd vss cg_oai21
 xu1b u1 u1b vdd vss cg_inv wn=0.3u wp=0.6u
 xsmp nd5 nc2 smp vdd vss cg_nor2 wn=0.3u wp=0.9u
 
 * p2 and p3 phases
-xr1 d0f c3 r1 vdd vss cg_nand2
-xqsv d2 c1 qsv vdd vss cg_nand2
+xr1 d2 c3 r1 vdd vss cg_nand2
+* c_s2 takes its sample of o1 here, first in p1
+xqsv d0f c1 qsv vdd vss cg_nand2
 .ends clockgen

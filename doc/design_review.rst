@@ -83,3 +83,54 @@ Plan review
      - costs margin
      - Maximum time step set per mode, offset on integrator 1 alone, planted faults on block benches.
      - CPU time of one 160-cycle run and the wall time of CI, recorded in the README
+
+Second review and integration
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 11
+     - In fast mode with vin at +0.5 FS and the previous bit 0, C_S1 puts 1.2 pC on vlo. A 3 uA buffer
+       would still slew when sampling ends and draw about 0.4 uA through C_S1 and the 10 kOhm source,
+       a direct input error of up to 4 mV that depends on the bit.
+     - costs margin
+     - vlo is buffered on 11 pF. The kick of +-1.44 pC is 91 to 97 mV and the residue 280 ns later is
+       0.1 mV at tt and 0.9 mV at ss_cold, but the slope is still 7 to 12 mV/us against the 1 mV/us
+       aimed at, which through C_S1 is up to 0.24 mV on the 10 kOhm source. The sampled charge against
+       vin for both bits is not benched yet, and the model that would carry the residue is not built.
+     - open, listed in signoff/pending (vlo_kick)
+   * - 12
+     - Into p2, S_Z1 opened first while S_U1 still held N1, so C_S1 saw an AC ground through C_C1 and
+       the charge of the input switch reached the integrator, about 0.83 mV at the input per fC,
+       varying with vin.
+     - blocks
+     - The order into p2 is S_Z1, then S_U1, then the input switch, so S1 and N1 both float when the
+       input switch opens.
+     - clockgen bench (order_errors 0 at tt, ss_cold and ff_hot), dc and func_wide
+   * - 13
+     - With t_d 40 % long, p1 is 280 ns, and a 250 ns P2 ramp with a 4 MHz OTA2 left S2 about 78 mV low,
+       so y2 lost 27 mV a cycle and y1 rose above OTA1's range at 1.1 V.
+     - blocks
+     - The P2 ramp is about 150 ns in fast mode, scaled by the same bias as t_d (16 x ib_drv2 on
+       C_L2), and OTA2 sources 20 uA during it. Integrator 2's settling inside p1 has no bench of its
+       own yet.
+     - open, listed in signoff/pending (settle_int2); sumnode rows cover the summing nodes
+   * - 14
+     - With vth at 0.60 V, a difference-equation run from the clear state sent y1 to 1.14 V and y2 to
+       2 V, and the 128-bit mean read -1.5 % FS at +0.75 FS.
+     - blocks
+     - vth is 0.30 V, the reset level of integrator 2, and the comparator has a PMOS input pair.
+     - func_wide, dc, func_slow
+   * - 15
+     - The noise of the vcm generator and bias core, about 0.4 uV/rtHz, lies near every multiple of fs,
+       where the double sampling does not cancel it; the first noise estimate read 109 uVrms.
+     - blocks
+     - vcm filtered by 0.5 Mohm and 10 pF, bypassed until ready, with a 4 uA generator.
+     - noise_fast, noise_slow
