@@ -1,4 +1,8 @@
 * modulator fixture: supply ramp, references, clock, input through 10 kohm
+
+* looser newton tolerance for the whole modulator: at reltol 1e-3 the transient stops with
+* 'timestep too small' at the input node of integrator 1 within a few dozen cycles
+.option reltol=5e-3
 .include ../circuit/bastrel.spice
 .include loads_integrator1.inc
 .include loads_integrator2.inc

@@ -1,7 +1,7 @@
 Bastrel supply power, fast mode
 .param fs=1.024meg
 .param slow=0
-.param tmax=10n
+.param tmax=2n
 .include modulator.inc
 vsig sig 0 {vmid}
 

@@ -2,7 +2,7 @@ Bastrel DC transfer, fast mode
 .param xin=0
 .param fs=1.024meg
 .param slow=0
-.param tmax=10n
+.param tmax=2n
 .include modulator.inc
 .include transfer.inc
 .end

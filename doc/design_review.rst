@@ -134,3 +134,14 @@ Second review and integration
      - blocks
      - vcm filtered by 0.5 Mohm and 10 pF, bypassed until ready, with a 4 uA generator.
      - noise_fast, noise_slow
+   * - 16
+     - Into p1, C_S2 left vlo after P1 had risen, while the lift of X1 held O1 about 1 V above y1 for
+       some 20 ns, so integrator 2 gained about 0.07 V a cycle and OTA2 saturated.
+     - blocks
+     - C_S2 leaves vlo first in p1, before S_R1 opens and P1 rises.
+     - clockgen bench (order_errors); dc, func_wide, sumnode rows
+   * - 17
+     - Into p3, the plate of C_D2 fell before S_Z2 held S2, and S2 and N2 reached -0.45 V.
+     - blocks
+     - S_Z2 closes before the plate of C_D2 falls.
+     - clockgen bench (order_errors); sumnode_fast, sumnode_slow

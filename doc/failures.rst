@@ -56,11 +56,30 @@ With the generator at 1 uA, charging the 10 pF filter capacitor took more than 5
 ramp, longer than any clear. The generator current was raised to 4 uA, which brings vlo within 5 mV
 11 us after a 1 us supply ramp (startup bench).
 
-Simulator stops in the bootstrapped switch
-------------------------------------------
-Whole-modulator runs stopped with 'timestep too small' at the node of the input switch, at a random
-cycle between 5 and 100 us, under gear, trapezoidal and backward-Euler integration alike. A bench of the
-sampler alone reproduced it at the falling edge of smp. The gate of the boost PMOS had a second
-pull-down from g that fought the pull-up of the same node while g was still high. Removing it, with a
-stronger gate discharge, lets the sampler alone run 1536 cycles without a stop, and keeps a gate drive
-of 0.94 V above vin.
+Integrator 2 drifting to its rail
+---------------------------------
+In the first whole-modulator runs y2 climbed by about 0.07 V a cycle more than the loop equation allows
+and OTA2 saturated at 1.2 V. C_S2 takes its sample of O1 at the moment its plate leaves vlo, and that
+moment came right after P1 rose. The lift of X1 through C_I1 pushes O1 up to about 1.5 V for some
+20 ns, faster than OTA1 can hold it, so C_S2 sampled the spike instead of y1. The clock generator now
+opens the vlo switch of C_S2 first in p1, then puts the plate onto S2 and closes S_R2, and only then
+opens S_R1 and lifts P1.
+
+S2 and N2 below ground in p3
+----------------------------
+At the start of p3 the plate of C_D2 fell from vrefp to vss before S_Z2 held S2, and S2 and N2
+dipped to -0.45 V. S_Z2 now closes one gap before the plate of C_D2 falls.
+
+Simulator stops in the whole modulator
+--------------------------------------
+Whole-modulator runs stopped with 'timestep too small' at the top plate of C_S1 (xi1.top), at a
+cycle between 5 and 130 us that changed with the input, under gear, trapezoidal and backward-Euler
+integration, with KLU and Sparse, and with a 1 Gohm leak on that node. A bench of the sampler alone
+reproduced it at the falling edge of smp; there the gate of the boost PMOS had a second pull-down
+from g that fought its pull-up while g was still high. Removing it, with a stronger gate discharge,
+lets the sampler alone run 1536 cycles and keeps a gate drive of 0.94 V above vin, but the whole
+modulator still stopped, also with the bootstrapped switch replaced by a plain transmission gate in a
+scratch copy. The stops come at phase edges while a switch on that node sits at zero drain-source
+voltage. The whole-modulator decks now run at reltol 5e-3 with a 2 ns (fast) or 8 ns (slow) maximum
+step, which carried one 100 us run through; the cause is not found, and every row whose runs still
+stop is listed in signoff/pending.

@@ -22,18 +22,39 @@ OSR of 256.
 The technique follows J. Inoue and H. Matsumoto, "Low-Voltage Switched-Capacitor Integrators and their
 Application" (Miyazaki University), sections 2 to 5, and M. Keskin, U. Moon and G. C. Temes, "A 1-V
 10-MHz Clock-Rate 13-Bit CMOS Delta-Sigma Modulator Using Unity-Gain-Reset Opamps", IEEE JSSC 37(7), 2002.
-The design itself, its phases and its budgets are in `doc/design.rst`.
+The design itself and its phases are in `doc/design.rst`, the review of the plan in
+`doc/design_review.rst` and the design failures met so far in `doc/failures.rst`.
 
 ## Results
 
-Figures from `signoff sim signoff/bastrel.toml BENCH --corner tt` on the schematic (every analog block as
-transistors, estimated MIM bottom-plate and wire loads), run on 2026-12-24 before the closing CI run. CI
-runs every row at tt, ss_cold and ff_hot and prints the whole table (`build/signoff/bastrel/spec/table.md`);
-no figure here comes from the model or from an extracted layout, since neither exists yet.
+Figures from one whole run of `signoff run signoff/bastrel.toml` on 2026-12-24 (the command that CI
+makes), at tt, ss_cold and ff_hot, on the schematic: every analog block as transistors, with estimated MIM
+bottom-plate and wire loads. No figure comes from the model or from an extracted layout, since neither
+exists yet. The worst corner is given.
 
-| row | limit | figure at tt | kind | run |
-|---|---|---|---|---|
-RESULTS
+| row | limit | figure | corner | kind | status |
+|---|---|---|---|---|---|
+| sumnode_fast | >= 50 mV | not measured | | transistors | simulator stop before the end of the step window |
+| sumnode_slow | >= 50 mV | not measured | | transistors | simulator stop |
+| dc | +-2 % FS | +130 % FS (1 of 9 runs) | ff_hot, -0.5 FS | transistors | unmet; 8 runs stopped |
+| func_wide | +-2 % FS | +1.25 % FS (1 of 4 runs) | tt, -0.75 FS | transistors | met where it ran; 3 runs stopped |
+| func_slow | +-2 % FS | not measured | | transistors | simulator stop |
+| settle_fast | <= 300 ns | 252 ns | ss_cold | schematic, bench phases | met |
+| settle_slow | <= 1200 ns | 856 ns | ff_hot | schematic, bench phases | met |
+| noise_fast | <= 10 uVrms | 16.1 uVrms (14.1 at tt) | ff_hot | schematic estimate | unmet |
+| noise_slow | <= 10 uVrms | 18.4 uVrms (13.9 at tt) | ss_cold | schematic estimate | unmet |
+| offset | +-1 mV, 3 sigma | -0.23 mV | tt, 30 samples | transistors | met |
+| power | <= 150 uW | 135 uW | tt | transistors | met |
+| stab_fast | >= 50 deg | 65.9 deg | ff_hot | schematic | met |
+| stab_slow | >= 50 deg | 57.3 deg | ff_hot | schematic | met |
+| startup | <= 20 us | 0.39 us | ss_cold | schematic | met |
+| sndr_fast, sndr_slow, agree | | | | model | model not built |
+| dec_* | | | | logic | decimator not built |
+
+The whole run took 21 minutes of wall time on 8 cores (126 CPU-minutes). A 100 us whole-modulator run at tt took
+5.1 CPU-minutes in fast mode at the 2 ns maximum step, so a run of 160 cycles takes about 9, above the
+5 minutes budgeted. Most whole-modulator runs still stop with 'timestep too small' at the top plate of C_S1
+(`doc/failures.rst`), which is why most transfer and summing-node rows are not measured yet.
 
 Rows that are unmet or not built are listed with their reasons in `signoff/pending`, which CI prints.
 
