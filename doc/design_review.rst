@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, and again when integration
-changed it. Each row gives a failing case that was worked through, its severity, the fix and the run
-that covers it. Runs named ``signoff run`` are the whole sign-off run of ``signoff/bastrel.toml`` in
-CI, at tt, ss_cold and ff_hot unless a corner is named.
+Each row gives a failing case found in the plan before design work began, in the second reading of
+the plan, or during integration, with its severity, the fix and the run that covers it. Runs named by
+row are those of ``signoff run signoff/bastrel.toml`` at tt, ss_cold and ff_hot unless a corner is
+named. Rows whose runs still stop in the simulator are listed in ``signoff/pending``.
 
 Plan review
 -----------

@@ -79,7 +79,7 @@ line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that e
 pending list.
 
 ```
-make run      # the modulator at tt converts three DC inputs; writes doc/modulator_tt.png
+make run      # the dc bench at tt (three DC inputs); plots the last cycles of the +0.5 FS run
 make check    # unit tests, then signoff run on each configuration in signoff/
 ```
 
