@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := build/signoff/bastrel.sim.dc/spec/dc
 
-.PHONY: run test signoff check clean
+.PHONY: run test layout signoff crossings check clean
 
 run:
 	signoff sim signoff/bastrel.toml dc --corner tt
@@ -11,7 +11,11 @@ run:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout:
+	PNG=$(PNG) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/integrator1.py
+	$(PYTHON) layout/rules.py build/layout/caps1.gds
+
+signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
