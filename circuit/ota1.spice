@@ -29,6 +29,6 @@ xcq pg d2 cap_cmim w=20u l=20u
 xrq ib pg vdd rhigh w=0.5u l=600u
 
 * miller compensation
-xrz d2 dz vss rppd w=0.5u l=16u
+xrz d2 dz vss rppd w=0.5u l=18u
 xcc dz out cap_cmim w=32.7u l=32.7u
 .ends ota1
