@@ -13,9 +13,11 @@ OSR = 256
 MODES = {"fast": (1.024e6, 0), "slow": (256e3, 1)}
 # S_U1 opens at the end of p1, S_R1 at the end of p3: T/2 plus t_d, which is 0.15 T in both modes
 DELAY_CYCLES = 0.65
-# O1 range at 1.1 V, and the open-loop gain below which OTA1 is taken as railed
+# O1 range at 1.1 V, the open-loop gain below which OTA1 is taken as railed, and the level of
+# O1 above N1 in the integrate deck
 OUTPUT_RANGE = (0.2, 0.9)
 MIN_GAIN_DB = 55.0
+INTEGRATE_HOLD = 0.24
 
 
 class NoiseError(Exception):
@@ -115,9 +117,9 @@ vbit bit 0 {vdd}
 vbitb bitb 0 0
 vsmp smp 0 0
 vref ref 0 {vdd}
-* o held 0.24 V above n, the middle of y1's range
+* o held above n by the middle of y1's range
 lno n nq 1e15
-vno o nq 0.24
+vno o nq {hold}
 lds s vlo 1e15
 
 * charge that S_R1 freezes in C_I1, less what the X1 side returns at the next join: that part
@@ -215,13 +217,18 @@ def figure(text, name):
     return value
 
 
-def check_operating_point(text, deck):
-    """OTA1 must sit inside its output range with its designed gain, or its noise means nothing."""
+def check_operating_point(text, deck, hold=0.0):
+    """OTA1 must sit inside its output range with its designed gain, or its noise means nothing.
+
+    hold is the dc step from N1 to O1 that the deck imposes; an operating point that missed it
+    did not converge to the dc solution."""
     output = figure(text, "op_o")
     gain = figure(text, "gain_db")
     low, high = OUTPUT_RANGE
     if not low <= output <= high:
         raise NoiseError(f"{deck}: O1 at {output:.3f} V, outside {low} to {high} V")
+    if abs(output - figure(text, "op_n") - hold) > 5e-3:
+        raise NoiseError(f"{deck}: O1 is not {hold} V above N1, so the operating point is not a dc one")
     if gain < MIN_GAIN_DB:
         raise NoiseError(f"{deck}: OTA1 gain {gain:.1f} dB, below {MIN_GAIN_DB} dB")
     return output, gain
@@ -349,7 +356,7 @@ def main():
             spectra["integrate"] = os.path.join(folder, name + ".txt")
             printed["integrate"] = run(folder, name, INTEGRATE.format(
                 common=common, vdd=vdd, spectrum=name + ".txt", lift_ratio=lift_ratio,
-                scale=PROBE_SCALE))
+                scale=PROBE_SCALE, hold=INTEGRATE_HOLD))
             per_n1 = referral(printed["integrate"], mode)[1]
 
             name = f"reset_{mode}"
@@ -358,8 +365,8 @@ def main():
                 common=common, vdd=vdd, probe=RESET_PROBE.format(per_n1=per_n1, scale=PROBE_SCALE),
                 noise=RESET_NOISE.format(spectrum=name + ".txt")))
 
-            for deck in ("reset", "integrate"):
-                output, gain = check_operating_point(printed[deck], f"{deck}_{mode}")
+            for deck, hold in (("reset", 0.0), ("integrate", INTEGRATE_HOLD)):
+                output, gain = check_operating_point(printed[deck], f"{deck}_{mode}", hold)
                 print(f"o1_{deck}_{mode}_v = {output:.4f}")
                 print(f"gain_{deck}_{mode}_db = {gain:.2f}")
 

@@ -47,8 +47,8 @@ xd2 d2 ns vss vss sg13_lv_nmos w=5u l=2u ng=5 as=1.02p ad=1.02p ps=8.04u pd=8.04
 xd2c ib_drv2 vcn d2 vss sg13_lv_nmos w=2.5u l=0.5u ng=2 as=0.64p ad=0.64p ps=4.88u pd=4.88u
 xck ck ns vss vss sg13_lv_nmos w=4u l=2u ng=4 as=0.85p ad=0.85p ps=6.7u pd=6.7u
 xckc ib_clk vcn ck vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.51p ad=0.51p ps=4.34u pd=4.34u
-xvb vb ns vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.51p ad=0.51p ps=4.02u pd=4.02u
-xvbc ibv vcn vb vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xvb vb ns vss vss sg13_lv_nmos w=3u l=2u ng=3 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+xvbc ibv vcn vb vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * vcm and vth
 * rhigh against the rppd of rs: its negative temperature coefficient takes out most of the ptat slope

@@ -123,14 +123,27 @@ def test_referral_out_of_range_fails():
 
 # operating point
 
+def op_log(output, n1, gain):
+    return f"op_o = {output}\nop_n = {n1}\ngain_db = {gain}\n"
+
+
 def test_railed_or_low_gain_operating_point_fails():
-    assert noise.check_operating_point("op_o = 0.54\ngain_db = 63\n", "integrate") == (0.54, 63)
+    assert noise.check_operating_point(op_log(0.54, 0.30, 63), "integrate", 0.24) == (0.54, 63)
+    assert noise.check_operating_point(op_log(0.30, 0.30, 61), "reset") == (0.30, 61)
     with pytest.raises(noise.NoiseError):
-        noise.check_operating_point("op_o = 0.032\ngain_db = 63\n", "integrate")
+        noise.check_operating_point(op_log(0.032, -0.208, 63), "integrate", 0.24)
     with pytest.raises(noise.NoiseError):
-        noise.check_operating_point("op_o = 1.05\ngain_db = 63\n", "integrate")
+        noise.check_operating_point(op_log(1.05, 0.81, 63), "integrate", 0.24)
     with pytest.raises(noise.NoiseError):
-        noise.check_operating_point("op_o = 0.54\ngain_db = 23.5\n", "integrate")
+        noise.check_operating_point(op_log(0.54, 0.30, 23.5), "integrate", 0.24)
+
+
+def test_operating_point_that_missed_its_dc_hold_fails():
+    # a transient operating point left O1 only 90 mV above N1 at ss_cold
+    with pytest.raises(noise.NoiseError):
+        noise.check_operating_point(op_log(0.397, 0.307, 66), "integrate", 0.24)
+    with pytest.raises(noise.NoiseError):
+        noise.check_operating_point(op_log(0.30, 0.25, 61), "reset")
 
 
 # garbled or missing output
