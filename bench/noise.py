@@ -85,6 +85,7 @@ let lift_ratio = abs(v(o)/v(x)) - 1
 echo lift_ratio = $&lift_ratio
 alter vota acmag=0
 {noise}
+rusage time
 .endc
 .end
 """
@@ -153,6 +154,7 @@ alter vota acmag=0
 noise v(sum) vsig dec 40 1 2g
 setplot previous
 wrdata {spectrum} onoise_spectrum
+rusage time
 .endc
 .end
 """
@@ -170,6 +172,13 @@ def local_loads(path):
     if not lines:
         raise OSError(f"no loads in {path}")
     return "\n".join(lines)
+
+
+def cpu_seconds(text):
+    """ngspice's own total of analysis time, or zero where it printed none."""
+    found = [line.split("=", 1)[1] for line in text.splitlines()
+             if line.startswith("Total analysis time")]
+    return float(found[-1]) if found else 0.0
 
 
 def run(folder, name, text):
@@ -336,6 +345,7 @@ def main():
         print(f"noise: {error}", file=sys.stderr)
         return 1
 
+    cpu = 0.0
     try:
         for mode, (sample_rate, slow) in MODES.items():
             common = COMMON.format(header=header, netlist=netlist, vdd=vdd, slowlevel=slow * vdd,
@@ -379,6 +389,8 @@ def main():
             print(f"top_{mode}_pf = {1e12 * kt_over_c(temperature, 1.0) / top:.4f}")
             print(f"n1_referral_{mode} = {per_n1:.4f}")
             print(f"vn_{mode}_uv = {1e6 * math.sqrt(terms['total']):.4f}")
+            cpu += sum(cpu_seconds(text) for text in printed.values())
+        print(f"analysis_s = {cpu:.2f}")
     except NoiseError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

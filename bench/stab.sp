@@ -204,5 +204,6 @@ while mode < 2
   end
   let mode = mode + 1
 end
+rusage time
 .endc
 .end
