@@ -58,10 +58,10 @@ xpcc vcmr vcp mc vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=3.4p ad=3.4p ps=21.7u pd=
 xrc vcmr vss vss rhigh w=0.5u l=25.9u
 xcc vcmr vss cap_cmim w=26u l=26u
 
-* vcm filter, 0.5 mohm and 10 pf, corner near 32 khz
+* vcm filter, 1 mohm and 10 pf, corner near 16 khz, a sixteenth of fs in slow mode
 * the core and mirror noise on vcmr is some 0.4 uV/rtHz and aliases into the band from every
 * multiple of fs, while the double sampling cancels only what lies far below fs
-xrf vcmr vcm vss rhigh w=0.5u l=184u
+xrf vcmr vcm vss rhigh w=0.5u l=368u
 xcf vcm vss cap_cmim w=81.6u l=81.6u
 * bypassed until ready, so that vcm starts from the generator level and not from 0
 xbp vcmr rb vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
