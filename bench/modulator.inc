@@ -1,8 +1,5 @@
 * modulator fixture: supply ramp, references, clock, input through 10 kohm
 
-* looser newton tolerance for the whole modulator: at reltol 1e-3 the transient stops with
-* 'timestep too small' at the input node of integrator 1 within a few dozen cycles
-.option reltol=5e-3
 .include ../circuit/bastrel.spice
 .include loads_integrator1.inc
 .include loads_integrator2.inc
@@ -31,3 +28,26 @@ rsrc sig vin 10k
 xdut vdd 0 vin vrefp vrefn clk slow bit sclk bastrel
 cbit bit 0 20f
 csclk sclk 0 20f
+
+* forced timepoints, repeated every clock period, where the truncation check sees nothing coming:
+* the strongarm's decision as clk rises, which regenerates in some 50 ps on a few fc, and the t_d
+* detector in the clock generator, whose positive feedback a step of 10 to 20 ns jumped over until
+* every node was nan; tdet, the detector's delay after clk, is measured by a first run of the bench
+.param tgrid=0.2n
+.param tgrid0=0
+.param tdet=150n
+.param tstep=0.4n
+vgrid1 grid1 0 pulse(0 1 {tclock+tgrid0} {tgrid} {tgrid} {tgrid} {tclk})
+vgrid2 grid2 0 pulse(0 1 {tclock+tgrid0+4*tgrid} {tgrid} {tgrid} {tgrid} {tclk})
+vgrid3 grid3 0 pulse(0 1 {tclock+tgrid0+8*tgrid} {tgrid} {tgrid} {tgrid} {tclk})
+vgrid4 grid4 0 pulse(0 1 {tclock+tgrid0+12*tgrid} {tgrid} {tgrid} {tgrid} {tclk})
+vdet1 det1 0 pulse(0 1 {tclock+tdet-10*tstep} {tstep} {tstep} {tstep} {tclk})
+vdet2 det2 0 pulse(0 1 {tclock+tdet-6*tstep} {tstep} {tstep} {tstep} {tclk})
+vdet3 det3 0 pulse(0 1 {tclock+tdet-2*tstep} {tstep} {tstep} {tstep} {tclk})
+rgrid1 grid1 0 1meg
+rgrid2 grid2 0 1meg
+rgrid3 grid3 0 1meg
+rgrid4 grid4 0 1meg
+rdet1 det1 0 1meg
+rdet2 det2 0 1meg
+rdet3 det3 0 1meg
