@@ -6,7 +6,7 @@ RUN := build/signoff/bastrel.sim.dc/spec/dc
 
 run:
 	signoff sim signoff/bastrel.toml dc --corner tt
-	$(PYTHON) scripts/plot_run.py $(RUN)/tt_xin_0.5/waves.txt doc/modulator_tt.png
+	$(PYTHON) scripts/plot_run.py $(RUN)/tt_xin_0.0/waves.txt doc/modulator_tt.png
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -30,20 +30,29 @@ cbit bit 0 20f
 csclk sclk 0 20f
 
 * forced timepoints, repeated every clock period, where the truncation check sees nothing coming:
-* the strongarm's decision as clk rises, which regenerates in some 50 ps on a few fc, and the t_d
-* detector in the clock generator, whose positive feedback a step of 10 to 20 ns jumped over until
-* every node was nan; tdet, the detector's delay after clk, is measured by a first run of the bench
+* the strongarm's decision as clk rises, which regenerates in some 50 ps on a few fc; the t_d detector
+* in the clock generator, whose positive feedback builds up over some 20 ns; and both edges of smp,
+* where the input switch is boosted and released. A step of a few ns across any of these left every
+* node nan. tdet (the fall of lat that the detector triggers) and the edges of smp are measured
+* after the clk edge by a first run of the bench.
 .param tgrid=0.2n
 .param tgrid0=0
 .param tdet=150n
-.param tstep=0.4n
+.param tsmpon=200n
+.param tsmpoff=510n
 vgrid1 grid1 0 pulse(0 1 {tclock+tgrid0} {tgrid} {tgrid} {tgrid} {tclk})
 vgrid2 grid2 0 pulse(0 1 {tclock+tgrid0+4*tgrid} {tgrid} {tgrid} {tgrid} {tclk})
 vgrid3 grid3 0 pulse(0 1 {tclock+tgrid0+8*tgrid} {tgrid} {tgrid} {tgrid} {tclk})
 vgrid4 grid4 0 pulse(0 1 {tclock+tgrid0+12*tgrid} {tgrid} {tgrid} {tgrid} {tclk})
-vdet1 det1 0 pulse(0 1 {tclock+tdet-10*tstep} {tstep} {tstep} {tstep} {tclk})
-vdet2 det2 0 pulse(0 1 {tclock+tdet-6*tstep} {tstep} {tstep} {tstep} {tclk})
-vdet3 det3 0 pulse(0 1 {tclock+tdet-2*tstep} {tstep} {tstep} {tstep} {tclk})
+vdet1 det1 0 pulse(0 1 {tclock+tdet-20n} 2n 2n 2n {tclk})
+vdet2 det2 0 pulse(0 1 {tclock+tdet-12n} 2n 2n 2n {tclk})
+vdet3 det3 0 pulse(0 1 {tclock+tdet-4n} 0.4n 0.4n 0.4n {tclk})
+vdet4 det4 0 pulse(0 1 {tclock+tdet-2.4n} 0.4n 0.4n 0.4n {tclk})
+vdet5 det5 0 pulse(0 1 {tclock+tdet-0.8n} 0.4n 0.4n 0.4n {tclk})
+vsmp1 smp1 0 pulse(0 1 {tclock+tsmpon-1n} 0.5n 0.5n 0.5n {tclk})
+vsmp2 smp2 0 pulse(0 1 {tclock+tsmpon+1n} 0.5n 0.5n 0.5n {tclk})
+vsmp3 smp3 0 pulse(0 1 {tclock+tsmpoff-1n} 0.5n 0.5n 0.5n {tclk})
+vsmp4 smp4 0 pulse(0 1 {tclock+tsmpoff+1n} 0.5n 0.5n 0.5n {tclk})
 rgrid1 grid1 0 1meg
 rgrid2 grid2 0 1meg
 rgrid3 grid3 0 1meg
@@ -51,3 +60,9 @@ rgrid4 grid4 0 1meg
 rdet1 det1 0 1meg
 rdet2 det2 0 1meg
 rdet3 det3 0 1meg
+rdet4 det4 0 1meg
+rdet5 det5 0 1meg
+rsmp1 smp1 0 1meg
+rsmp2 smp2 0 1meg
+rsmp3 smp3 0 1meg
+rsmp4 smp4 0 1meg

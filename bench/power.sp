@@ -11,7 +11,7 @@ vsig sig 0 {vmid}
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 .csparam supply={vdd}
-.param tprobe={tclock+10u}
+.param tprobe={tclock+16u+2*tclk}
 .csparam tprobe={tprobe}
 .csparam tclock={tclock}
 .csparam tclk={tclk}
@@ -19,12 +19,19 @@ vsig sig 0 {vmid}
 .control
 set num_threads=1
 
-* first run: the delay of the t_d detector after clk, from the fall of lat that it triggers
-save v(xdut.lat)
+* first run, past the clear: the delays after clk of the t_d detector (the fall of lat that it
+* triggers) and of both edges of smp
+save v(xdut.lat) v(xdut.smp)
 tran 1n $&tprobe 0 $&tmax
 meas tran t_lat when v(xdut.lat)=supply/2 fall=last
+meas tran t_on when v(xdut.smp)=supply/2 rise=last
+meas tran t_off when v(xdut.smp)=supply/2 fall=last
 let delay = t_lat - tclock - tclk*floor((t_lat - tclock)/tclk)
+let delay_on = t_on - tclock - tclk*floor((t_on - tclock)/tclk)
+let delay_off = t_off - tclock - tclk*floor((t_off - tclock)/tclk)
 alterparam tdet = $&delay
+alterparam tsmpon = $&delay_on
+alterparam tsmpoff = $&delay_off
 reset
 save i(vdd) v(xdut.clear)
 tran 1n $&tstop 0 $&tmax

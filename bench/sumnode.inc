@@ -22,15 +22,21 @@ vsig sig 0 pwl(0 {vmid-0.8*vfs} {tstep1} {vmid-0.8*vfs} {tstep1+tedge} {vmid+0.8
 set num_threads=1
 
 * the clear falls at a clock edge that moves with the corner, so a first run finds it and the
-* steps are placed that many cycles later; the same run gives the delay of the t_d detector
-save v(xdut.clear) v(xdut.lat)
+* steps are placed that many cycles later; the same run gives the delays of the detector and smp
+save v(xdut.clear) v(xdut.lat) v(xdut.smp)
 tran 1n $&tprobe 0 $&tmax
 meas tran t_clear when v(xdut.clear)=supply/2 fall=1
 meas tran t_lat when v(xdut.lat)=supply/2 fall=last
+meas tran t_on when v(xdut.smp)=supply/2 rise=last
+meas tran t_off when v(xdut.smp)=supply/2 fall=last
 let edge = floor((t_clear - tclock)/tclk + 0.5)
 let delay = t_lat - tclock - tclk*floor((t_lat - tclock)/tclk)
+let delay_on = t_on - tclock - tclk*floor((t_on - tclock)/tclk)
+let delay_off = t_off - tclock - tclk*floor((t_off - tclock)/tclk)
 alterparam kclear = $&edge
 alterparam tdet = $&delay
+alterparam tsmpon = $&delay_on
+alterparam tsmpoff = $&delay_off
 reset
 
 let t_from = tclock + (edge + nup)*tclk + tedge

@@ -2,7 +2,7 @@
 vsig sig 0 {vmid+vfs*xin}
 
 .param tstop={tclock+12u+168*tclk}
-.param tprobe={tclock+10u}
+.param tprobe={tclock+16u+2*tclk}
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 .csparam tprobe={tprobe}
@@ -14,12 +14,19 @@ vsig sig 0 {vmid+vfs*xin}
 set num_threads=1
 shell rm -f bits.txt waves.txt
 
-* first run: the delay of the t_d detector after clk, from the fall of lat that it triggers
-save v(clk) v(xdut.lat)
+* first run, past the clear: the delays after clk of the t_d detector (the fall of lat that it
+* triggers) and of both edges of smp
+save v(xdut.lat) v(xdut.smp)
 tran 1n $&tprobe 0 $&tmax
 meas tran t_lat when v(xdut.lat)=supply/2 fall=last
+meas tran t_on when v(xdut.smp)=supply/2 rise=last
+meas tran t_off when v(xdut.smp)=supply/2 fall=last
 let delay = t_lat - tclock - tclk*floor((t_lat - tclock)/tclk)
+let delay_on = t_on - tclock - tclk*floor((t_on - tclock)/tclk)
+let delay_off = t_off - tclock - tclk*floor((t_off - tclock)/tclk)
 alterparam tdet = $&delay
+alterparam tsmpon = $&delay_on
+alterparam tsmpoff = $&delay_off
 reset
 save v(sclk) v(bit) v(xdut.clear) v(xdut.o2) v(xdut.vth) v(xdut.o1) v(xdut.xi1.s) v(xdut.xi1.x) v(xdut.xi2.s) v(xdut.xi2.x)
 tran 1n $&tstop 0 $&tmax
