@@ -1,146 +1,131 @@
-* integrator 1 from the clear state through its largest steps; settling of o1 in the first p2
-.include ../circuit/integrator1.spice
+* integrator 1 from the clear state through its largest steps; settling of o1 in p2
+.include stage.inc
 
-.param h={tc/2} e=1n trel=20u t0={trel+4n}
-* non-overlap gap from 4 ns at 1.3 V to 12 ns at 1.1 V
-.param gap={4n+40n*(1.3-vdd)}
+* the clock starts once every bias block is ready, and clear falls at its second rising edge
+.param h={tc/2} tclk0=16u
+.param t1={tclk0+tc} t2={tclk0+2*tc} t3={tclk0+3*tc}
 
-* supply ramp; the phases hold clear until trel, 19 us after the ramp, when the bias is ready
 vsup vdd 0 pwl(0 0 1u {vdd})
-vslow slow_d 0 pwl(0 0 1u {slow*vdd})
+vclk clk_src 0 pulse(0 {vdd} {tclk0} 1n 1n {tc/2-1n} {tc})
+vslow slow_src 0 pwl(0 0 1u {slow*vdd})
 
-* phases in the clock generator's order
-vz1 z1_d 0 pwl({0} {vdd} {trel-2*gap} {vdd} {trel-2*gap+e} 0 {t0} 0 {trel+td+3*gap} 0 {trel+td+3*gap+e} {vdd} {trel+h} {vdd} {trel+h+e} 0 {t0+tc} 0) r={t0}
-vu1 u1_d 0 pwl({0} {vdd} {trel-gap} {vdd} {trel-gap+e} 0 {t0} 0 {trel+td+3*gap} 0 {trel+td+3*gap+e} {vdd} {trel+h+gap} {vdd} {trel+h+gap+e} 0 {t0+tc} 0) r={t0}
-vu1b u1b_d 0 pwl({0} 0 {trel-gap} 0 {trel-gap+e} {vdd} {t0} {vdd} {trel+td+3*gap} {vdd} {trel+td+3*gap+e} 0 {trel+h+gap} 0 {trel+h+gap+e} {vdd} {t0+tc} {vdd}) r={t0}
-vsmp smp_d 0 pwl({0} 0 {t0} 0 {trel+td+4*gap} 0 {trel+td+4*gap+e} {vdd} {trel+h+2*gap} {vdd} {trel+h+2*gap+e} 0 {t0+tc} 0) r={t0}
-vr1 r1_d 0 pwl({0} {vdd} {t0} {vdd} {trel+td} {vdd} {trel+td+e} 0 {trel+h+3*gap} 0 {trel+h+3*gap+e} {vdd} {t0+tc} {vdd}) r={t0}
-vr1b r1b_d 0 pwl({0} 0 {t0} 0 {trel+td+gap} 0 {trel+td+gap+e} {vdd} {trel+h+3*gap} {vdd} {trel+h+3*gap+e} 0 {t0+tc} 0) r={t0}
-vref ref_d 0 pwl({0} 0 {t0} 0 {trel+h+4*gap} 0 {trel+h+4*gap+e} {vdd} {trel+tc+2n} {vdd} {trel+tc+2n+e} 0 {t0+tc} 0) r={t0}
-vqss qss_d 0 pwl({0} 0 {t0} 0 {trel+td+2*gap} 0 {trel+td+2*gap+e} {vdd} {trel+h} {vdd} {trel+h+e} 0 {t0+tc} 0) r={t0}
-vqsv qsv_d 0 pwl({0} {vdd} {t0} {vdd} {trel+td+gap} {vdd} {trel+td+gap+e} 0 {trel+h+gap} 0 {trel+h+gap+e} {vdd} {t0+tc} {vdd}) r={t0}
+* the two largest steps from the clear state: vin 0.92 V against vrefn, and 0.28 V against vrefp
+vinhi vinhi 0 0.92
+vinlo vinlo 0 0.28
+vhi1 vhi1 0 {vdd}
+vlo1 vlo1 0 0
+xhi vdd clk_src slow_src vinhi vlo1 vhi1 ohi o2hi stage
+xlo vdd clk_src slow_src vinlo vhi1 vlo1 olo o2lo stage
 
-* one integrator with its own bias block and loads
-.subckt channel vdd slow_d z1_d u1_d u1b_d smp_d r1_d r1b_d ref_d qss_d qsv_d vinlevel=0.6 bitlevel=0
-* driver impedance of the phase lines
-rz1 z1_d z1 200
-ru1 u1_d u1 200
-ru1b u1b_d u1b 200
-rsmp smp_d smp 200
-rr1 r1_d r1 200
-rr1b r1b_d r1b 200
-rref ref_d ref 200
-rqss qss_d qss 200
-rqsv qsv_d qsv 200
-rslow slow_d slow 1k
+* a step from a lifted state: y1 rises to about 0.57 V in two cycles, then vin 0.95 V against vrefn
+vin3 vin3 0 pwl(0 0.875 {t3+10n} 0.875 {t3+11n} 0.95)
+xmid vdd clk_src slow_src vin3 vlo1 vhi1 omid o2mid stage
 
-xbias vdd 0 slow ib_ota ib_ota2 ib_drv ib_drv2 ib_clk vcm vlo vth ready bias
-
-* the sinks of integrator 2 and the clock generator into diodes of their own
-xd2 ib_ota2 ib_ota2 vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xd3 ib_drv2 ib_drv2 vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xd4 ib_clk ib_clk vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* references and input through their source impedances
-vrp0 vrp0 0 1.0
-rrp vrp0 vrefp 100
-vrn0 vrn0 0 0.2
-rrn vrn0 vrefn 100
-vin0 vin0 0 {vinlevel}
-rin vin0 vin 10k
-vbit bit_d 0 {bitlevel*vdd}
-rbit bit_d bit 1k
-vbitb bitb_d 0 {(1-bitlevel)*vdd}
-rbitb bitb_d bitb 1k
-
-xdut vdd 0 vin vrefp vrefn vcm vlo ib_ota ib_drv z1 u1 u1b smp r1 r1b ref bit bitb o1 integrator1
-
-* c_s2 on o1 and its plate switches, with integrator 2's summing node as a held 0.3 V
-xload o1 qs 0 0 0 0 0 0 0 0 caps2
-xqss qs qss s2 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xqsv qs qsv vlo 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-vs20 s20 0 0.3
-rs2 s20 s2 1k
-
-* mim bottom plates at 5 ff per 0.5 pf unit, and wiring
-cw_top xdut.top 0 30f
-cw_s xdut.s 0 40f
-cw_n xdut.n 0 8f
-cw_x xdut.x 0 10f
-cw_o o1 0 130f
-cw_p xdut.p 0 70f
-cw_qs qs 0 15f
-.ends channel
-
-* the two largest steps: vin 0.92 V against vrefn, and 0.28 V against vrefp
-xhi vdd slow_d z1_d u1_d u1b_d smp_d r1_d r1b_d ref_d qss_d qsv_d channel vinlevel=0.92 bitlevel=0
-xlo vdd slow_d z1_d u1_d u1b_d smp_d r1_d r1b_d ref_d qss_d qsv_d channel vinlevel=0.28 bitlevel=1
-
-.csparam tp2={trel+h}
-.csparam tend={trel+tc-0.5n}
-.csparam tcyc={trel}
-.csparam tstop={trel+tc}
+.csparam tclk0={tclk0}
+.csparam tp2={t1+h}
+.csparam tend={t2-0.5n}
+.csparam tcyc={t1}
+.csparam tp2mid={t3+h}
+.csparam tendmid={t3+tc-0.5n}
+.csparam tcycmid={t3}
+.csparam tstop={t3+tc}
 .csparam tstep={tstep}
 .csparam tmax={tmax}
 
 .control
 set num_threads=1
-save v(vdd) v(xhi.ready) v(xlo.ready) v(xhi.o1) v(xlo.o1) v(xhi.xdut.s) v(xhi.xdut.n) v(xhi.xdut.x) v(xlo.xdut.s) v(xlo.xdut.n) v(xlo.xdut.x)
+save v(vdd) v(xhi.ready) v(xlo.ready) v(xmid.ready) v(xhi.clear) v(ohi) v(olo) v(omid) v(xhi.xi1.s) v(xhi.xi1.n) v(xhi.xi1.x) v(xlo.xi1.s) v(xlo.xi1.n) v(xlo.xi1.x) v(xmid.xi1.s) v(xmid.xi1.n) v(xmid.xi1.x)
 tran $&tstep $&tstop 0 $&tmax
 
-* both bias blocks must be ready before clear is released
-meas tran vsup find v(vdd) at=$&tcyc
-meas tran ready_hi find v(xhi.ready) at=$&tcyc
-meas tran ready_lo find v(xlo.ready) at=$&tcyc
+* every bias block ready when the clock starts, clear released one cycle later, the run at its end
+let t_end = -1
+meas tran t_end find time at=$&tstop
+meas tran vsup find v(vdd) at=$&tclk0
+meas tran ready_hi find v(xhi.ready) at=$&tclk0
+meas tran ready_lo find v(xlo.ready) at=$&tclk0
+meas tran ready_mid find v(xmid.ready) at=$&tclk0
+let tk = tcyc + 5n
+meas tran clear_after find v(xhi.clear) at=$&tk
+let tk = tcyc - 5n
+meas tran clear_before find v(xhi.clear) at=$&tk
+let ok = 1
+if (t_end < 0) | (ready_hi < 0.5*vsup) | (ready_lo < 0.5*vsup) | (ready_mid < 0.5*vsup)
+  let ok = 0
+end
+if (clear_after > 0.5*vsup) | (clear_before < 0.5*vsup)
+  let ok = 0
+end
 
 * settling of each step to 0.1 % of its own size, from the falling edge of clk
 let t_hi = -1
 let t_lo = -1
-meas tran ohi_end find v(xhi.o1) at=$&tend
-meas tran ohi_start find v(xhi.o1) at=$&tp2
-meas tran olo_end find v(xlo.o1) at=$&tend
-meas tran olo_start find v(xlo.o1) at=$&tp2
+let t_mid = -1
+meas tran ohi_end find v(ohi) at=$&tend
+meas tran ohi_start find v(ohi) at=$&tp2
+meas tran olo_end find v(olo) at=$&tend
+meas tran olo_start find v(olo) at=$&tp2
+meas tran omid_end find v(omid) at=$&tendmid
+meas tran omid_start find v(omid) at=$&tp2mid
 let band_hi = 1e-3*abs(ohi_end - ohi_start)
 let band_lo = 1e-3*abs(olo_end - olo_start)
-let err_hi = abs(v(xhi.o1) - ohi_end)
-let err_lo = abs(v(xlo.o1) - olo_end)
+let band_mid = 1e-3*abs(omid_end - omid_start)
+let err_hi = abs(v(ohi) - ohi_end)
+let err_lo = abs(v(olo) - olo_end)
+let err_mid = abs(v(omid) - omid_end)
 meas tran t_hi when err_hi=$&band_hi cross=last from=$&tp2 to=$&tend
 meas tran t_lo when err_lo=$&band_lo cross=last from=$&tp2 to=$&tend
+meas tran t_mid when err_mid=$&band_mid cross=last from=$&tp2mid to=$&tendmid
 
-* summing nodes and o1 through the step cycle
-meas tran s_hi min v(xhi.xdut.s) from=$&tcyc to=$&tstop
-meas tran n_hi min v(xhi.xdut.n) from=$&tcyc to=$&tstop
-meas tran x_hi min v(xhi.xdut.x) from=$&tcyc to=$&tstop
-meas tran s_lo min v(xlo.xdut.s) from=$&tcyc to=$&tstop
-meas tran n_lo min v(xlo.xdut.n) from=$&tcyc to=$&tstop
-meas tran x_lo min v(xlo.xdut.x) from=$&tcyc to=$&tstop
-meas tran o_hi min v(xhi.o1) from=$&tcyc to=$&tstop
-meas tran o_lo min v(xlo.o1) from=$&tcyc to=$&tstop
+* summing nodes through the step cycles, and s1 alone in the step from the lifted state
+meas tran s_hi min v(xhi.xi1.s) from=$&tcyc to=$&tstop
+meas tran n_hi min v(xhi.xi1.n) from=$&tcyc to=$&tstop
+meas tran x_hi min v(xhi.xi1.x) from=$&tcyc to=$&tstop
+meas tran s_lo min v(xlo.xi1.s) from=$&tcyc to=$&tstop
+meas tran n_lo min v(xlo.xi1.n) from=$&tcyc to=$&tstop
+meas tran x_lo min v(xlo.xi1.x) from=$&tcyc to=$&tstop
+meas tran s_mid min v(xmid.xi1.s) from=$&tcyc to=$&tstop
+meas tran n_mid min v(xmid.xi1.n) from=$&tcyc to=$&tstop
+meas tran x_mid min v(xmid.xi1.x) from=$&tcyc to=$&tstop
+meas tran s1_step min v(xmid.xi1.s) from=$&tcycmid to=$&tstop
+meas tran o_hi min v(ohi) from=$&tcyc to=$&tstop
+meas tran o_lo min v(olo) from=$&tcyc to=$&tstop
+meas tran o_mid min v(omid) from=$&tcyc to=$&tstop
 
-if (ready_hi < 0.5*vsup) | (ready_lo < 0.5*vsup)
-  echo error: the bias block was not ready when clear was released
+if ok = 0
+  echo error: the run stopped early, a bias block was not ready, or clear fell at the wrong edge
 else
-  if (t_hi > 0) & (t_lo > 0)
+  if (t_hi > 0) & (t_lo > 0) & (t_mid > 0)
     let step_hi_mv = 1000*(ohi_end - ohi_start)
     let step_lo_mv = 1000*(olo_end - olo_start)
-    let t_hi_ns = 1e9*(t_hi - $&tp2)
-    let t_lo_ns = 1e9*(t_lo - $&tp2)
-    let t_settle_ns = max(t_hi_ns, t_lo_ns)
-    let lowest = vector(6)
+    let step_mid_mv = 1000*(omid_end - omid_start)
+    let y1_before_mid_v = omid_start
+    let t_hi_ns = 1e9*(t_hi - tp2)
+    let t_lo_ns = 1e9*(t_lo - tp2)
+    let t_mid_ns = 1e9*(t_mid - tp2mid)
+    let t_settle_ns = max(max(t_hi_ns, t_lo_ns), t_mid_ns)
+    let lowest = vector(9)
     let lowest[0] = s_hi
     let lowest[1] = n_hi
     let lowest[2] = x_hi
     let lowest[3] = s_lo
     let lowest[4] = n_lo
     let lowest[5] = x_lo
+    let lowest[6] = s_mid
+    let lowest[7] = n_mid
+    let lowest[8] = x_mid
     let vsum_min_mv = 1000*vecmin(lowest)
-    let o1_min_mv = 1000*min(o_hi, o_lo)
+    let s1_step_min_mv = 1000*s1_step
+    let o1_min_mv = 1000*min(min(o_hi, o_lo), o_mid)
     echo step_hi_mv = $&step_hi_mv
     echo step_lo_mv = $&step_lo_mv
+    echo step_mid_mv = $&step_mid_mv
+    echo y1_before_mid_v = $&y1_before_mid_v
     echo t_hi_ns = $&t_hi_ns
     echo t_lo_ns = $&t_lo_ns
+    echo t_mid_ns = $&t_mid_ns
     echo t_settle_ns = $&t_settle_ns
     echo vsum_min_mv = $&vsum_min_mv
+    echo s1_step_min_mv = $&s1_step_min_mv
     echo o1_min_mv = $&o1_min_mv
   else
     echo error: settling was not measured

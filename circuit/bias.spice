@@ -41,10 +41,11 @@ xo1 o1 ns vss vss sg13_lv_nmos w=16u l=2u ng=16 as=2.89p ad=2.89p ps=22.78u pd=2
 xo1c ib_ota1 vcn o1 vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
 xo2 o2 ns vss vss sg13_lv_nmos w=6u l=2u ng=6 as=1.19p ad=1.19p ps=9.38u pd=9.38u
 xo2c ib_ota2 vcn o2 vss sg13_lv_nmos w=3u l=0.5u ng=2 as=0.765p ad=0.765p ps=5.52u pd=5.52u
-xd1 d1 ns vss vss sg13_lv_nmos w=16u l=2u ng=16 as=2.89p ad=2.89p ps=22.78u pd=22.78u
-xd1c ib_drv1 vcn d1 vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
-xd2 d2 ns vss vss sg13_lv_nmos w=5u l=2u ng=5 as=1.02p ad=1.02p ps=8.04u pd=8.04u
-xd2c ib_drv2 vcn d2 vss sg13_lv_nmos w=2.5u l=0.5u ng=2 as=0.64p ad=0.64p ps=4.88u pd=4.88u
+* the lift drivers mirror these up 64 and 128 times, so their references stay small
+xd1 d1 ns vss vss sg13_lv_nmos w=4u l=2u ng=4 as=0.85p ad=0.85p ps=6.7u pd=6.7u
+xd1c ib_drv1 vcn d1 vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.51p ad=0.51p ps=4.34u pd=4.34u
+xd2 d2 ns vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd2c ib_drv2 vcn d2 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xck ck ns vss vss sg13_lv_nmos w=4u l=2u ng=4 as=0.85p ad=0.85p ps=6.7u pd=6.7u
 xckc ib_clk vcn ck vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.51p ad=0.51p ps=4.34u pd=4.34u
 xvb vb ns vss vss sg13_lv_nmos w=6u l=2u ng=6 as=1.19p ad=1.19p ps=9.38u pd=9.38u

@@ -2,12 +2,11 @@
 
 * 0.5 pf units, bottom plate (minus pin) on every *_a pin
 
-* c_s2 1 pf
-xcs1 cs_b cs_a cap_cmim w=18.2u l=18.2u
-xcs2 cs_b cs_a cap_cmim w=18.2u l=18.2u
+* c_s2 0.4 pf and c_d2 0.16 pf keep y2 within about 0.18 to 0.42 V through the largest steps
+xcs1 cs_b cs_a cap_cmim w=16.28u l=16.28u
 
-* c_d2 0.4 pf, one plate
-xcd1 cd_b cd_a cap_cmim w=16.28u l=16.28u
+* c_d2 0.16 pf, one plate
+xcd1 cd_b cd_a cap_cmim w=10.3u l=10.3u
 
 * c_i2 4 pf
 xci1 ci_b ci_a cap_cmim w=18.2u l=18.2u

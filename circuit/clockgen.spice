@@ -83,6 +83,7 @@ xg2 nc1 nc2 vdd vss cg_gap
 xg3 nc2 nc3 vdd vss cg_gap
 xpc3 nc3 c3 vdd vss cg_inv
 xg4 c3 c4 vdd vss cg_gap
+xnc4 c4 nc4 vdd vss cg_inv
 
 * t_d ramp
 * diode of the ib_clk sink, long channel for a quiet mirror
@@ -95,15 +96,14 @@ xmr ramp ref vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 * while clear is high the ramp resets at every falling edge of clk, so t_d and lat keep running
 xmk ramp clear mk vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmc mk ckb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 340 fF brings 1 uA to the detector trip about 150 ns after clk rises
-xcr ramp vss cap_cmim w=15u l=15u
+* 254 fF brings 1 uA to the trip point about 140 ns after clk rises
+xcr ramp vss cap_cmim w=13u l=13u
 
 * detector
-* always-on weak keeper sets a fixed trip current and restores sense once the ramp is reset
-xpk sense vss vdd vdd sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdn sense ramp vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* positive feedback, once sense falls the ramp is pulled to vdd
-xmf mirror sense vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* an inverter trips near vdd/2, which offsets the faster bias current at high supply; an nmos
+* threshold spread t_d fourfold over corners. The ramp passes the trip point slowly, so the long
+* channel limits the crossover current, and nothing regenerates on the few-ff ramp node.
+xdi ramp sense vdd vss cg_inv wn=0.3u wp=0.6u l=0.5u
 xd0 sense d0 vdd vss cg_inv
 * the phases see the detector only once clear is low
 xd0f d0 nclr nd0 vdd vss cg_nand2
@@ -111,20 +111,39 @@ xpd0 nd0 d0f vdd vss cg_inv
 
 * p1 taps
 xh1 nd0 nd1 vdd vss cg_gap
+xpd1 nd1 d1 vdd vss cg_inv
 xh2 nd1 nd2 vdd vss cg_gap
-xpd2 nd2 d2 vdd vss cg_inv
 xh3 nd2 nd3 vdd vss cg_gap
 xh4 nd3 nd4 vdd vss cg_gap
 xh5 nd4 nd5 vdd vss cg_gap
 
+* hold delay of p2
+* s_u1 must open at least 40 ns after s_z1, so that the reset loop stores on c_c1 the charge left on
+* s1. An rppd and mim delay holds that within about 1.5x over corners, where a ramp from the bias
+* current spread 2.5x; it charges while clk is low and is emptied at once when clk rises.
+xhd clk hin vdd vss cg_inv wn=0.3u wp=0.6u
+xrh hin hold vss rppd w=0.5u l=170u
+xch hold vss cap_cmim w=25.8u l=25.8u
+xmh hold clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* long channel limits the crossover current while hold passes the trip point slowly
+xhi hold hs vdd vss cg_inv wn=0.3u wp=0.6u l=0.5u
+xhe hs e vdd vss cg_inv
+xe1 e e1 vdd vss cg_gap
+xe2 e1 e2 vdd vss cg_gap
+xne2 e2 ne2 vdd vss cg_inv
+xe3 e2 e3 vdd vss cg_gap
+xne3 e3 ne3 vdd vss cg_inv
+
 * p3 phases
-xref c0 c4 ref vdd vss cg_nor2 wn=0.3u wp=0.9u
+xref c0 ne3 ref vdd vss cg_nor2 wn=0.3u wp=0.9u
 xlat nc1 d0 lat vdd vss cg_nor2 wn=0.3u wp=0.9u
-* s_z2 holds s2 before the plate of c_d2 falls, so that s2 and n2 never dip below ground
+* s_z2 holds s2 before s_u2 closes, so that the jump of n2 to o2 does not carry s2 and the floating
+* plate of c_d2 above vdd, and before the plate of c_d2 falls, so that s2 and n2 never dip below ground
 xz2 nc2 d0f z2 vdd vss cg_nor2 wn=0.3u wp=0.9u
-xqdz nc3 d0f qdz vdd vss cg_nor2 wn=0.3u wp=0.9u
-xu2b c4 nd1 u2b vdd vss cg_nand2
-xu2 u2b u2 vdd vss cg_inv wn=0.3u wp=0.6u
+* the driver of p2 lifts it only while s_u2 is on
+xu2 nc3 d1 u2 vdd vss cg_nor2 wn=0.3u wp=0.9u
+xu2b u2 u2b vdd vss cg_inv wn=0.3u wp=0.6u
+xqdz nc4 d0f qdz vdd vss cg_nor2 wn=0.3u wp=0.9u
 xr2b r2 nc2 r2b vdd vss cg_nor2 wn=0.3u wp=0.9u
 
 * p1 and p2 phases
@@ -132,17 +151,18 @@ xr2 c1 nd2 nclr r2 vdd vss cg_nand3
 xqdr c1 nd2 qdr vdd vss cg_nand2
 
 * p1 phases
-* the lift of p1 pushes o1 up for some 20 ns, so c_s2 must have left vlo before it
-xr1b nd3 nc3 r1b vdd vss cg_nor2 wn=0.3u wp=0.9u
-* qss and z1 open straight from ckb, ahead of every other p2 edge
-xqss nd1 ckb qss vdd vss cg_nor2 wn=0.3u wp=0.9u
-xz1 nd4 ckb nclr z1 vdd vss cg_oai21
-xu1 nd4 nc1 nclr u1 vdd vss cg_oai21
+* s_r1 opens first and integrator 2 listens; s_z1 then holds s1 before s_u1 closes, because n1 jumps
+* to o1 as s_u1 closes and would carry s1 and the floating top plate of c_s1 above vdd; p1 rises
+* only while s_u1 is on
+xr1 d0f ne2 r1 vdd vss cg_nand2
+xr1b r1 r1b vdd vss cg_inv wn=0.3u wp=0.6u
+xqss nd2 ckb qss vdd vss cg_nor2 wn=0.3u wp=0.9u
+xz1 nd3 ckb nclr z1 vdd vss cg_oai21
+xu1 nd4 e nclr u1 vdd vss cg_oai21
 xu1b u1 u1b vdd vss cg_inv wn=0.3u wp=0.6u
-xsmp nd5 nc2 smp vdd vss cg_nor2 wn=0.3u wp=0.9u
+xsmp nd5 e1 smp vdd vss cg_nor2 wn=0.3u wp=0.9u
 
 * p2 and p3 phases
-xr1 d2 c3 r1 vdd vss cg_nand2
 * c_s2 takes its sample of o1 here, first in p1
 xqsv d0f c1 qsv vdd vss cg_nand2
 .ends clockgen

@@ -1,6 +1,6 @@
 .subckt dac2 vdd vss vrefp vrefn vlo s2 qs qd bit bitb qss qsv qdz qdr
 
-* c_s2 plate, both ends near 0.3 V; 1 pF settles in a few ns
+* c_s2 plate, both ends near 0.3 V; 0.4 pF settles in a few ns
 xms2 qs qss s2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmlo qs qsv vlo vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

@@ -17,20 +17,41 @@ xsr x pi s vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * replaces what xsr leaves on s at p1 and s_z then clears (about 0.8 mV at the input without it)
 xsrd s pib s vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* lift driver control
-xinvn pibb pib vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xinvp pibb pib vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* lift driver
+* p rises at 128 ib_drv from the moment s_u closes and falls at 64 ib_drv from the moment s_r closes.
+* Between those edges p is always driven, so it never floats with o or x; clear holds p low.
+xpd ib_drv ib_drv vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* phase latch
+* lift is set by s_u and reset by s_r, and holds through the gaps between them
+xl1n1 low pr vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xl1n2 low lift vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xl1p1 l1 pr vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xl1p2 low lift l1 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xl2n1 lift pi vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xl2n2 lift low vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xl2p1 l2 pi vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xl2p2 lift low l2 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* soft start
+* gu falls over some 20 ns once lift is set, so the pull-up current grows no faster than the ota can
+* sink it through c_i (a hard start pushed o1 to 1.28 V), and the sink lets go as the pull-up takes over
+xgup gu lift vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xgun gu lift vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * pull-up
-* 16u brings c_l1 to vdd within a few ns, before the unity-gain switch drops o
-xup p pibb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.4p ad=3.4p ps=21.7u pd=21.7u
+* 128 uA in fast mode lifts p1 at some 34 V/us, above c_i1/c_l1 times the slew of ota1 (about 22 V/us),
+* so x never falls while o drops to its reset level
+xup pa ib_drv vdd vdd sg13_lv_pmos w=128u l=1u ng=128 as=21.93p ad=21.93p ps=172.86u pd=172.86u
+xer pb pi pa vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xeu p gu pb vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* ramp switch above the sink, so that the sink drain rests at vss and the ramp starts without a surge
-xsw p pibb k vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* ramp switches above the sink, so that the sink drain rests at vss and the ramp starts without a surge
+xsw p pi k vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xswg p gu k vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* ramp sink at 16 ib_drv through 1:0.5 and 1:32 mirrors, every finger 1u wide so the ratios hold
-xpd ib_drv ib_drv vdd vdd sg13_lv_pmos w=2u l=1u ng=2 as=0.51p ad=0.51p ps=4.02u pd=4.02u
+* sink at 64 ib_drv, every finger 1u wide so the ratios hold
 xpm vbn ib_drv vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnd vbn vbn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsink k vbn vss vss sg13_lv_nmos w=32u l=1u ng=32 as=5.61p ad=5.61p ps=44.22u pd=44.22u
+xsink k vbn vss vss sg13_lv_nmos w=64u l=1u ng=64 as=11.05p ad=11.05p ps=87.1u pd=87.1u
 .ends ugr
