@@ -23,8 +23,8 @@ pairs = [
 ]
 outputs = "z1 u1 u1b smp r1 r1b ref z2 u2 u2b r2 r2b qss qsv qdz qdr cmp lat clear sclk".split()
 loads = {"cmp": "30f", "lat": "30f"}
-clear_high = "z1 u1 r1 z2 u2 r2 qsv qdz".split()
-clear_low = "u1b r1b r2b u2b smp ref qss qdr".split()
+clear_high = "z1 u1 r1 z2 u2 r2 qsv qdz smp".split()
+clear_low = "u1b r1b r2b u2b ref qss qdr".split()
 events = sorted({(s, d) for p in pairs for (s, d) in (p[0:2], p[2:4])})
 
 def fixture():

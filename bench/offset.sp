@@ -1,44 +1,46 @@
 Integrator 1 input-referred offset from alternating references, mid-scale input
 .include stage.inc
 
-* the clock starts once the bias block is ready (about 10.6 us at tt), and clear falls at its second
-* rising edge; the bench runs at tt alone
-.param tc=976.5625n tclk0=12u cycles=10
-.param t1={tclk0+tc}
+* the clock runs from tclk0, about 1 us before the bias block is ready, and clear falls two rising
+* edges after ready (about 12.4 us at tt); the bench runs at tt alone, and cycles count from that edge
+.param tc=976.5625n tclk0=9.5u tclear=13.5u cycles=8
 
 vsup vdd 0 pwl(0 0 1u {vdd})
 vclk clk_src 0 pulse(0 {vdd} {tclk0} 1n 1n {tc/2-1n} {tc})
 vslow slow_src 0 0
 vin vin_src 0 0.6
 
-* bit 0 in the first cycle after clear, then alternating, changed early in p3 after ref has fallen
-vbit bit_src 0 pulse(0 {vdd} {t1+tc+10n} 1n 1n {tc-1n} {2*tc})
-vbitb bitb_src 0 pulse({vdd} 0 {t1+tc+10n} 1n 1n {tc-1n} {2*tc})
+* bit alternates every cycle and changes early in p3, after ref has fallen
+vbit bit_src 0 pulse(0 {vdd} {tclk0+10n} 1n 1n {tc-1n} {2*tc})
+vbitb bitb_src 0 pulse({vdd} 0 {tclk0+10n} 1n 1n {tc-1n} {2*tc})
 
 xs vdd clk_src slow_src vin_src bit_src bitb_src o1 o2 stage
 
 .csparam tclk0={tclk0}
-.csparam t1={t1}
 .csparam tc={tc}
 .csparam cycles={cycles}
-.csparam tstop={t1+cycles*tc}
+.csparam tstop={tclear+(cycles+1)*tc}
 
 .control
 set num_threads=1
-save v(o1) v(vdd) v(xs.ready) v(xs.clear)
-tran 0.25n $&tstop 0 2n
+save v(o1) v(vdd) v(xs.clear) v(bit_src)
+tran 0.25n $&tstop 0 5n
 
-* the bias was ready when the clock started, clear fell on time, and the run reached its end
-let t_end = -1
-meas tran t_end find time at=$&tstop
-meas tran vsup find v(vdd) at=$&tclk0
-meas tran ready_at find v(xs.ready) at=$&tclk0
-let tk = t1 + 5n
-meas tran clear_after find v(xs.clear) at=$&tk
-let tk = t1 - 5n
-meas tran clear_before find v(xs.clear) at=$&tk
+* the run reached its end and the stage left clear at a rising edge of clk in time
 let ok = 1
-if (t_end < 0) | (ready_at < 0.5*vsup) | (clear_after > 0.5*vsup) | (clear_before < 0.5*vsup)
+let t_end = -1
+let tk = tstop - 1n
+meas tran t_end find time at=$&tk
+meas tran vsup find v(vdd) at=2u
+let vh = 0.5*vsup
+let c1 = -1
+meas tran c1 when v(xs.clear)=$&vh fall=1 from=2u
+if (t_end < 0) | (c1 < 0)
+  let ok = 0
+  let c1 = tclk0
+end
+let t1 = tclk0 + tc*floor((c1 - tclk0)/tc + 0.5)
+if (abs(c1 - t1) > 10n) | (t1 + cycles*tc > tstop)
   let ok = 0
 end
 
@@ -56,29 +58,41 @@ while k <= cycles
   let k = k + 1
 end
 
-* steps of cycles 3 on; odd cycles take vrefn (bit 0), even cycles vrefp (bit 1)
+* steps of cycles 3 on, sorted by the bit that each cycle integrated against (0 takes vrefn)
 let step_n = 0
 let step_p = 0
+let count_n = 0
+let count_p = 0
 let k = 3
 while k <= cycles
   let d = y[k] - y[k-1]
-  if k % 2 = 1
+  let tk = t1 + (k - 1)*tc + 0.75*tc
+  let bk = -100
+  meas tran bk find v(bit_src) at=$&tk
+  if bk < -10
+    let ok = 0
+  end
+  if bk < vh
     let step_n = step_n + d
+    let count_n = count_n + 1
   else
     let step_p = step_p + d
+    let count_p = count_p + 1
   end
   let k = k + 1
+end
+if (count_n = 0) | (count_n <> count_p)
+  let ok = 0
 end
 
 * d_n = a (vin - vrefn + vos), d_p = a (vin - vrefp + vos), vin at mid-scale
 if ok = 1
-  let pairs = (cycles - 2)/2
-  let gain = (step_n - step_p)/(pairs*0.8)
+  let gain = (step_n - step_p)/(count_n*0.8)
   let vos_mv = 1000*0.4*(step_n + step_p)/(step_n - step_p)
   echo gain = $&gain
   echo vos_mv = $&vos_mv
 else
-  echo error: the run stopped early, the bias or clear was not where the bench expects it, or o1 was not measured in every cycle
+  echo error: the run stopped early, clear fell off a clock edge, or o1 was not measured in every cycle
 end
 .endc
 .end

@@ -47,16 +47,17 @@ xi2 s y vdd vss cg_inv wp=0.45u l=0.26u
 xc2 y vss cap_cmim w=11.5u l=11.5u
 .ends cg_gap
 
-* set-only latch, held clear while rb is low
-.subckt cg_setl d en rb q qb vdd vss
-* reset pull-up, off once rb is high
-xpr qb rb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* weak pull-up, so that the set stack overrides it
-xpa qb q vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* set-only latch, held clear while rb or rc is low
+.subckt cg_setl d en rb rc q qb vdd vss
+* reset pull-ups, strong enough to clear a latch that powered up set
+xpr qb rb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xprc qb rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pull-up weaker than the set stack, so that the stack overrides it
+xpa qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xna qb q vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xib qb q vdd vss cg_inv
-xse qb en m vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsd m d vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xse qb en m vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsd m d vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends cg_setl
 
 .subckt clockgen vdd vss clk ready ib_clk z1 u1 u1b smp r1 r1b ref z2 u2 u2b r2 r2b qss qsv qdz qdr cmp lat clear sclk
@@ -67,10 +68,12 @@ xcm ckb cmp vdd vss cg_inv wn=1u wp=2u
 xsc clk sclk vdd vss cg_inv wn=0.6u wp=1.2u
 
 * clear, released at the second rising edge of clk after ready
-xl1 ready ckb ready q1 qb1 vdd vss cg_setl
-xl2 q1 cmp ready q2 qb2 vdd vss cg_setl
-xl3 q2 ckb ready q3 qb3 vdd vss cg_setl
-xl4 q3 cmp ready nclr clear vdd vss cg_setl
+* each latch is also held reset until the one before it has set, so that ready releases one latch
+* alone; released together, the four weakly held latches were tipped into the set state as ready rose
+xl1 ready ckb ready ready q1 qb1 vdd vss cg_setl
+xl2 q1 cmp ready q1 q2 qb2 vdd vss cg_setl
+xl3 q2 ckb ready q2 q3 qb3 vdd vss cg_setl
+xl4 q3 cmp ready q3 nclr clear vdd vss cg_setl
 
 * clk taps
 * clear holds every tap high, so the phases sit in their p3 state
@@ -160,7 +163,8 @@ xqss nd2 ckb qss vdd vss cg_nor2 wn=0.3u wp=0.9u
 xz1 nd3 ckb nclr z1 vdd vss cg_oai21
 xu1 nd4 e nclr u1 vdd vss cg_oai21
 xu1b u1 u1b vdd vss cg_inv wn=0.3u wp=0.6u
-xsmp nd5 e1 smp vdd vss cg_nor2 wn=0.3u wp=0.9u
+* the input switch is on during clear too, so that the top plate of c_s1 never floats for long
+xsmp nd5 e1 nclr smp vdd vss cg_oai21
 
 * p2 and p3 phases
 * c_s2 takes its sample of o1 here, first in p1

@@ -21,6 +21,9 @@ xsrd s pib s vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * p rises at 128 ib_drv from the moment s_u closes and falls at 64 ib_drv from the moment s_r closes.
 * Between those edges p is always driven, so it never floats with o or x; clear holds p low.
 xpd ib_drv ib_drv vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1.5 pF on each mirror gate; without them the drain steps of the switched mirrors kicked the gates
+* through cgd and the sink drew some 200 uA as s_r closed, which dragged s1 down by 0.15 V
+xcpd ib_drv vdd cap_cmim w=31.6u l=31.6u
 
 * phase latch
 * lift is set by s_u and reset by s_r, and holds through the gaps between them
@@ -53,5 +56,6 @@ xswg p gu k vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * sink at 64 ib_drv, every finger 1u wide so the ratios hold
 xpm vbn ib_drv vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnd vbn vbn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcbn vbn vss cap_cmim w=31.6u l=31.6u
 xsink k vbn vss vss sg13_lv_nmos w=64u l=1u ng=64 as=11.05p ad=11.05p ps=87.1u pd=87.1u
 .ends ugr
