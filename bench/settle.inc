@@ -1,131 +1,109 @@
-* integrator 1 from the clear state through its largest steps; settling of o1 in the first p2
-.include ../circuit/integrator1.spice
+* integrator 1 from the clear state through its largest steps; settling of o1 in p2
 
-.param h={tc/2} e=1n trel=20u t0={trel+4n}
-* non-overlap gap from 4 ns at 1.3 V to 12 ns at 1.1 V
-.param gap={4n+40n*(1.3-vdd)}
+* the clock runs from tclk0, before any bias block is ready, and clear falls two rising edges after
+* ready; every time below is counted from the edge at which each stage leaves clear
+.include stage.inc
+.param tclk0=4u
 
-* supply ramp; the phases hold clear until trel, 19 us after the ramp, when the bias is ready
 vsup vdd 0 pwl(0 0 1u {vdd})
-vslow slow_d 0 pwl(0 0 1u {slow*vdd})
+vclk clk_src 0 pulse(0 {vdd} {tclk0} 1n 1n {tc/2-1n} {tc})
+vslow slow_src 0 pwl(0 0 1u {slow*vdd})
 
-* phases in the clock generator's order
-vz1 z1_d 0 pwl({0} {vdd} {trel-2*gap} {vdd} {trel-2*gap+e} 0 {t0} 0 {trel+td+3*gap} 0 {trel+td+3*gap+e} {vdd} {trel+h} {vdd} {trel+h+e} 0 {t0+tc} 0) r={t0}
-vu1 u1_d 0 pwl({0} {vdd} {trel-gap} {vdd} {trel-gap+e} 0 {t0} 0 {trel+td+3*gap} 0 {trel+td+3*gap+e} {vdd} {trel+h+gap} {vdd} {trel+h+gap+e} 0 {t0+tc} 0) r={t0}
-vu1b u1b_d 0 pwl({0} 0 {trel-gap} 0 {trel-gap+e} {vdd} {t0} {vdd} {trel+td+3*gap} {vdd} {trel+td+3*gap+e} 0 {trel+h+gap} 0 {trel+h+gap+e} {vdd} {t0+tc} {vdd}) r={t0}
-vsmp smp_d 0 pwl({0} 0 {t0} 0 {trel+td+4*gap} 0 {trel+td+4*gap+e} {vdd} {trel+h+2*gap} {vdd} {trel+h+2*gap+e} 0 {t0+tc} 0) r={t0}
-vr1 r1_d 0 pwl({0} {vdd} {t0} {vdd} {trel+td} {vdd} {trel+td+e} 0 {trel+h+3*gap} 0 {trel+h+3*gap+e} {vdd} {t0+tc} {vdd}) r={t0}
-vr1b r1b_d 0 pwl({0} 0 {t0} 0 {trel+td+gap} 0 {trel+td+gap+e} {vdd} {trel+h+3*gap} {vdd} {trel+h+3*gap+e} 0 {t0+tc} 0) r={t0}
-vref ref_d 0 pwl({0} 0 {t0} 0 {trel+h+4*gap} 0 {trel+h+4*gap+e} {vdd} {trel+tc+2n} {vdd} {trel+tc+2n+e} 0 {t0+tc} 0) r={t0}
-vqss qss_d 0 pwl({0} 0 {t0} 0 {trel+td+2*gap} 0 {trel+td+2*gap+e} {vdd} {trel+h} {vdd} {trel+h+e} 0 {t0+tc} 0) r={t0}
-vqsv qsv_d 0 pwl({0} {vdd} {t0} {vdd} {trel+td+gap} {vdd} {trel+td+gap+e} 0 {trel+h+gap} 0 {trel+h+gap+e} {vdd} {t0+tc} {vdd}) r={t0}
+* the largest steps: vin 0.95 V against vrefn, from the clear state in the first cycle and from
+* y1 near 0.60 V in the third, and 0.28 V against vrefp from the clear state
+vinhi vinhi 0 0.95
+vinlo vinlo 0 0.28
+vhi1 vhi1 0 {vdd}
+vlo1 vlo1 0 0
+xhi vdd clk_src slow_src vinhi vlo1 vhi1 ohi o2hi stage
+xlo vdd clk_src slow_src vinlo vhi1 vlo1 olo o2lo stage
 
-* one integrator with its own bias block and loads
-.subckt channel vdd slow_d z1_d u1_d u1b_d smp_d r1_d r1b_d ref_d qss_d qsv_d vinlevel=0.6 bitlevel=0
-* driver impedance of the phase lines
-rz1 z1_d z1 200
-ru1 u1_d u1 200
-ru1b u1b_d u1b 200
-rsmp smp_d smp 200
-rr1 r1_d r1 200
-rr1b r1b_d r1b 200
-rref ref_d ref 200
-rqss qss_d qss 200
-rqsv qsv_d qsv 200
-rslow slow_d slow 1k
-
-xbias vdd 0 slow ib_ota ib_ota2 ib_drv ib_drv2 ib_clk vcm vlo vth ready bias
-
-* the sinks of integrator 2 and the clock generator into diodes of their own
-xd2 ib_ota2 ib_ota2 vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xd3 ib_drv2 ib_drv2 vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xd4 ib_clk ib_clk vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* references and input through their source impedances
-vrp0 vrp0 0 1.0
-rrp vrp0 vrefp 100
-vrn0 vrn0 0 0.2
-rrn vrn0 vrefn 100
-vin0 vin0 0 {vinlevel}
-rin vin0 vin 10k
-vbit bit_d 0 {bitlevel*vdd}
-rbit bit_d bit 1k
-vbitb bitb_d 0 {(1-bitlevel)*vdd}
-rbitb bitb_d bitb 1k
-
-xdut vdd 0 vin vrefp vrefn vcm vlo ib_ota ib_drv z1 u1 u1b smp r1 r1b ref bit bitb o1 integrator1
-
-* c_s2 on o1 and its plate switches, with integrator 2's summing node as a held 0.3 V
-xload o1 qs 0 0 0 0 0 0 0 0 caps2
-xqss qs qss s2 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xqsv qs qsv vlo 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-vs20 s20 0 0.3
-rs2 s20 s2 1k
-
-* mim bottom plates at 5 ff per 0.5 pf unit, and wiring
-cw_top xdut.top 0 30f
-cw_s xdut.s 0 40f
-cw_n xdut.n 0 8f
-cw_x xdut.x 0 10f
-cw_o o1 0 130f
-cw_p xdut.p 0 70f
-cw_qs qs 0 15f
-.ends channel
-
-* the two largest steps: vin 0.92 V against vrefn, and 0.28 V against vrefp
-xhi vdd slow_d z1_d u1_d u1b_d smp_d r1_d r1b_d ref_d qss_d qsv_d channel vinlevel=0.92 bitlevel=0
-xlo vdd slow_d z1_d u1_d u1b_d smp_d r1_d r1b_d ref_d qss_d qsv_d channel vinlevel=0.28 bitlevel=1
-
-.csparam tp2={trel+h}
-.csparam tend={trel+tc-0.5n}
-.csparam tcyc={trel}
-.csparam tstop={trel+tc}
+.csparam tclk0={tclk0}
+.csparam tc={tc}
+.csparam tstop={tclear+3*tc}
 .csparam tstep={tstep}
 .csparam tmax={tmax}
 
 .control
 set num_threads=1
-save v(vdd) v(xhi.ready) v(xlo.ready) v(xhi.o1) v(xlo.o1) v(xhi.xdut.s) v(xhi.xdut.n) v(xhi.xdut.x) v(xlo.xdut.s) v(xlo.xdut.n) v(xlo.xdut.x)
+save v(vdd) v(xhi.clear) v(xlo.clear) v(ohi) v(olo) v(xhi.xi1.s) v(xhi.xi1.n) v(xhi.xi1.x) v(xlo.xi1.s) v(xlo.xi1.n) v(xlo.xi1.x)
 tran $&tstep $&tstop 0 $&tmax
 
-* both bias blocks must be ready before clear is released
-meas tran vsup find v(vdd) at=$&tcyc
-meas tran ready_hi find v(xhi.ready) at=$&tcyc
-meas tran ready_lo find v(xlo.ready) at=$&tcyc
+* the run reached its end and every stage left clear at a rising edge of clk
+let ok = 1
+let t_end = -1
+let tk = tstop - 1n
+meas tran t_end find time at=$&tk
+meas tran vsup find v(vdd) at=2u
+let vh = 0.5*vsup
+let c_hi = -1
+let c_lo = -1
+meas tran c_hi when v(xhi.clear)=$&vh fall=1 from=2u
+meas tran c_lo when v(xlo.clear)=$&vh fall=1 from=2u
+if (t_end < 0) | (c_hi < 0) | (c_lo < 0)
+  let ok = 0
+  let c_hi = tclk0
+  let c_lo = tclk0
+end
+let t1_hi = tclk0 + tc*floor((c_hi - tclk0)/tc + 0.5)
+let t1_lo = tclk0 + tc*floor((c_lo - tclk0)/tc + 0.5)
+let t3_mid = t1_hi + 2*tc
+if (abs(c_hi - t1_hi) > 10n) | (abs(c_lo - t1_lo) > 10n) | (t3_mid + tc > tstop)
+  let ok = 0
+end
+let tp2_hi = t1_hi + tc/2
+let tend_hi = t1_hi + tc - 0.5n
+let tp2_lo = t1_lo + tc/2
+let tend_lo = t1_lo + tc - 0.5n
+let tp2_mid = t3_mid + tc/2
+let tend_mid = t3_mid + tc - 0.5n
 
 * settling of each step to 0.1 % of its own size, from the falling edge of clk
 let t_hi = -1
 let t_lo = -1
-meas tran ohi_end find v(xhi.o1) at=$&tend
-meas tran ohi_start find v(xhi.o1) at=$&tp2
-meas tran olo_end find v(xlo.o1) at=$&tend
-meas tran olo_start find v(xlo.o1) at=$&tp2
+let t_mid = -1
+meas tran ohi_end find v(ohi) at=$&tend_hi
+meas tran ohi_start find v(ohi) at=$&tp2_hi
+meas tran olo_end find v(olo) at=$&tend_lo
+meas tran olo_start find v(olo) at=$&tp2_lo
+meas tran omid_end find v(ohi) at=$&tend_mid
+meas tran omid_start find v(ohi) at=$&tp2_mid
+let tk = t3_mid - 0.5n
+meas tran y1_prev_mid find v(ohi) at=$&tk
 let band_hi = 1e-3*abs(ohi_end - ohi_start)
 let band_lo = 1e-3*abs(olo_end - olo_start)
-let err_hi = abs(v(xhi.o1) - ohi_end)
-let err_lo = abs(v(xlo.o1) - olo_end)
-meas tran t_hi when err_hi=$&band_hi cross=last from=$&tp2 to=$&tend
-meas tran t_lo when err_lo=$&band_lo cross=last from=$&tp2 to=$&tend
+let band_mid = 1e-3*abs(omid_end - omid_start)
+let err_hi = abs(v(ohi) - ohi_end)
+let err_lo = abs(v(olo) - olo_end)
+let err_mid = abs(v(ohi) - omid_end)
+meas tran t_hi when err_hi=$&band_hi cross=last from=$&tp2_hi to=$&tend_hi
+meas tran t_lo when err_lo=$&band_lo cross=last from=$&tp2_lo to=$&tend_lo
+meas tran t_mid when err_mid=$&band_mid cross=last from=$&tp2_mid to=$&tend_mid
 
-* summing nodes and o1 through the step cycle
-meas tran s_hi min v(xhi.xdut.s) from=$&tcyc to=$&tstop
-meas tran n_hi min v(xhi.xdut.n) from=$&tcyc to=$&tstop
-meas tran x_hi min v(xhi.xdut.x) from=$&tcyc to=$&tstop
-meas tran s_lo min v(xlo.xdut.s) from=$&tcyc to=$&tstop
-meas tran n_lo min v(xlo.xdut.n) from=$&tcyc to=$&tstop
-meas tran x_lo min v(xlo.xdut.x) from=$&tcyc to=$&tstop
-meas tran o_hi min v(xhi.o1) from=$&tcyc to=$&tstop
-meas tran o_lo min v(xlo.o1) from=$&tcyc to=$&tstop
+* summing nodes from the release of clear on, and s1 alone in the step from the lifted state
+let tw_end = t3_mid + tc
+meas tran s_hi min v(xhi.xi1.s) from=$&t1_hi to=$&tw_end
+meas tran n_hi min v(xhi.xi1.n) from=$&t1_hi to=$&tw_end
+meas tran x_hi min v(xhi.xi1.x) from=$&t1_hi to=$&tw_end
+meas tran s_lo min v(xlo.xi1.s) from=$&t1_lo to=$&tw_end
+meas tran n_lo min v(xlo.xi1.n) from=$&t1_lo to=$&tw_end
+meas tran x_lo min v(xlo.xi1.x) from=$&t1_lo to=$&tw_end
+meas tran s1_step min v(xhi.xi1.s) from=$&t3_mid to=$&tw_end
+meas tran o_hi min v(ohi) from=$&t1_hi to=$&tw_end
+meas tran o_lo min v(olo) from=$&t1_lo to=$&tw_end
 
-if (ready_hi < 0.5*vsup) | (ready_lo < 0.5*vsup)
-  echo error: the bias block was not ready when clear was released
+if ok = 0
+  echo error: the run stopped early, or a stage did not leave clear at a rising edge of clk in time
 else
-  if (t_hi > 0) & (t_lo > 0)
+  if (t_hi > 0) & (t_lo > 0) & (t_mid > 0)
     let step_hi_mv = 1000*(ohi_end - ohi_start)
     let step_lo_mv = 1000*(olo_end - olo_start)
-    let t_hi_ns = 1e9*(t_hi - $&tp2)
-    let t_lo_ns = 1e9*(t_lo - $&tp2)
-    let t_settle_ns = max(t_hi_ns, t_lo_ns)
+    let step_mid_mv = 1000*(omid_end - omid_start)
+    let y1_before_mid_v = y1_prev_mid
+    let t_hi_ns = 1e9*(t_hi - tp2_hi)
+    let t_lo_ns = 1e9*(t_lo - tp2_lo)
+    let t_mid_ns = 1e9*(t_mid - tp2_mid)
+    let t_settle_ns = max(max(t_hi_ns, t_lo_ns), t_mid_ns)
     let lowest = vector(6)
     let lowest[0] = s_hi
     let lowest[1] = n_hi
@@ -134,13 +112,18 @@ else
     let lowest[4] = n_lo
     let lowest[5] = x_lo
     let vsum_min_mv = 1000*vecmin(lowest)
+    let s1_step_min_mv = 1000*s1_step
     let o1_min_mv = 1000*min(o_hi, o_lo)
     echo step_hi_mv = $&step_hi_mv
     echo step_lo_mv = $&step_lo_mv
+    echo step_mid_mv = $&step_mid_mv
+    echo y1_before_mid_v = $&y1_before_mid_v
     echo t_hi_ns = $&t_hi_ns
     echo t_lo_ns = $&t_lo_ns
+    echo t_mid_ns = $&t_mid_ns
     echo t_settle_ns = $&t_settle_ns
     echo vsum_min_mv = $&vsum_min_mv
+    echo s1_step_min_mv = $&s1_step_min_mv
     echo o1_min_mv = $&o1_min_mv
   else
     echo error: settling was not measured
