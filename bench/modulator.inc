@@ -1,8 +1,7 @@
 * modulator fixture: supply ramp, references, clock, input through 10 kohm
 
 .include ../circuit/bastrel.spice
-.include loads_integrator1.inc
-.include loads_integrator2.inc
+.include loads.inc
 
 .param tclk={1/fs}
 .param tramp=2u
@@ -26,6 +25,8 @@ rsl sl slow 1k
 rsrc sig vin 10k
 
 xdut vdd 0 vin vrefp vrefn clk slow bit sclk bastrel
+xload1 xdut.xi1.top xdut.xi1.s xdut.xi1.n xdut.xi1.x xdut.o1 xdut.xi1.p loads1
+xload2 xdut.xi2.qs xdut.xi2.qd xdut.xi2.s xdut.xi2.n xdut.xi2.x xdut.o2 xdut.xi2.p loads2
 cbit bit 0 20f
 csclk sclk 0 20f
 

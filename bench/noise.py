@@ -161,17 +161,11 @@ rusage time
 
 
 def local_loads(path):
-    """The modulator's estimated loads of integrator 1, renamed to the nodes of these decks."""
-    lines = []
+    """The modulator's estimated loads of integrator 1 on the nodes of these decks."""
     with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) == 4 and not line.startswith("*"):
-                node = fields[1].replace("xdut.xi1.", "").replace("xdut.o1", "o")
-                lines.append(f"{fields[0]} {node} {fields[2]} {fields[3]}")
-    if not lines:
-        raise OSError(f"no loads in {path}")
-    return "\n".join(lines)
+        if ".subckt loads1 " not in handle.read():
+            raise OSError(f"no loads1 in {path}")
+    return f".include {path}\nxloads1 top s n x o p loads1"
 
 
 def cpu_seconds(text):
@@ -340,7 +334,7 @@ def main():
         print(f"noise: environment incomplete: {error}", file=sys.stderr)
         return 1
     try:
-        loads = local_loads(os.path.join(os.getcwd(), "bench", "loads_integrator1.inc"))
+        loads = local_loads(os.path.join(os.getcwd(), "bench", "loads.inc"))
     except OSError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

@@ -10,9 +10,12 @@ vclk clk_src 0 pulse(0 {vdd} {tclk0} 1n 1n {tc/2-1n} {tc})
 vslow slow_src 0 0
 vin vin_src 0 0.6
 
-* bit alternates every cycle and changes early in p3, after ref has fallen
-vbit bit_src 0 pulse(0 {vdd} {tclk0+10n} 1n 1n {tc-1n} {2*tc})
-vbitb bitb_src 0 pulse({vdd} 0 {tclk0+10n} 1n 1n {tc-1n} {2*tc})
+* bit alternates every cycle and changes early in p3, after ref has fallen; the first cycle after
+* clear integrates against vrefn, so that y1 rises first and stays off OTA1's floor whichever edge
+* mismatch releases clear at (a first run finds that edge and sets tbit)
+.param tbit={tclk0+10n}
+vbit bit_src 0 pulse(0 {vdd} {tbit} 1n 1n {tc-1n} {2*tc})
+vbitb bitb_src 0 pulse({vdd} 0 {tbit} 1n 1n {tc-1n} {2*tc})
 
 xs vdd clk_src slow_src vin_src bit_src bitb_src o1 o2 stage
 
@@ -21,8 +24,19 @@ xs vdd clk_src slow_src vin_src bit_src bitb_src o1 o2 stage
 .csparam cycles={cycles}
 .csparam tstop={tclear+(cycles+1)*tc}
 
+.csparam tclear={tclear}
+
 .control
 set num_threads=1
+save v(vdd) v(xs.clear)
+tran 0.25n $&tclear 0 5n
+meas tran vprobe find v(vdd) at=2u
+let c0 = tclk0
+meas tran c0 when v(xs.clear)=$&vprobe/2 fall=1 from=2u
+let tbit_first = tclk0 + tc*floor((c0 - tclk0)/tc + 0.5) - 3*tc + 10n
+alterparam tbit = $&tbit_first
+reset
+
 save v(o1) v(vdd) v(xs.clear) v(bit_src)
 tran 0.25n $&tstop 0 5n
 

@@ -76,34 +76,13 @@ ccmp_r2 or2 0 20f
 ccmp_i2 oi2 0 20f
 ccmp_l2 ol2 0 20f
 
-* estimated mim bottom plates and wiring, as in the modulator benches
-cw_tr1 tr1 0 22f
-cw_sr1 sr1 0 28f
-cw_nr1 nr1 0 8f
-cw_xr1 xr1 0 10f
-cw_or1 or1 0 80f
-cw_pr1 pr1 0 46f
-cw_ti1 ti1 0 22f
-cw_si1 si1 0 28f
-cw_ni1 ni1 0 8f
-cw_xi1 xi1 0 10f
-cw_oi1 oi1 0 80f
-cw_pi1 pi1 0 46f
-cw_sr2 sr2 0 16f
-cw_nr2 nr2 0 6f
-cw_xr2 xr2 0 8f
-cw_or2 or2 0 34f
-cw_pr2 pr2 0 25f
-cw_si2 si2 0 16f
-cw_ni2 ni2 0 6f
-cw_xi2 xi2 0 8f
-cw_oi2 oi2 0 34f
-cw_pi2 pi2 0 25f
-cw_sl2 sl2 0 16f
-cw_nl2 nl2 0 6f
-cw_xl2 xl2 0 8f
-cw_ol2 ol2 0 34f
-cw_pl2 pl2 0 25f
+* estimated loads, as in the modulator benches
+.include loads.inc
+xload_r1 tr1 sr1 nr1 xr1 or1 pr1 loads1
+xload_i1 ti1 si1 ni1 xi1 oi1 pi1 loads1
+xload_r2 0 0 sr2 nr2 xr2 or2 pr2 loads2
+xload_i2 0 0 si2 ni2 xi2 oi2 pi2 loads2
+xload_l2 0 0 sl2 nl2 xl2 ol2 pl2 loads2
 
 .csparam supply={vdd}
 

@@ -73,3 +73,33 @@ Blocks
 
 Bias currents with slow low: ib_ota1 4 uA, ib_ota2 1.5 uA, ib_drv1 4 uA, ib_drv2 1.25 uA,
 ib_clk 1 uA. Each is sunk by the bias block from a diode-connected PMOS inside its consumer.
+
+Layout
+------
+Integrator 1's capacitor array (caps1) is drawn by ``layout/integrator1.py`` with the kit's cmim
+PCell. Its 42 units of 0.5 pF (18.2 um square) sit in six rows of seven, common-centroid by
+construction (rows 4 to 6 are rows 1 to 3 turned by 180 degrees), inside a ring of 30 dummies whose
+plates are shorted together on the driven top plate of C_S1. OTA1 and the sampler are not drawn yet.
+
+The array is routed for charge, not for area. The summing node (C_S1's top plate and C_C1's bottom
+plate) and the OTA input (C_C1's top plate) are held in p1, so any coupling from them to the lift
+plate, the floating plate X or the OTA output moves a fixed charge into C_I1 every cycle. On the
+offset bench the input-referred shift is about 1.0 mV for each fF from the OTA input to the lift
+plate, 0.6 mV/fF from the summing node to the lift plate, 0.35 mV/fF from the OTA input to X and
+0.2 mV/fF from the summing node to X. Coupling to the driven top plate only scales C_S1, so that net
+is the shield:
+
+- Bottom plates run on Metal4 in the channels between columns, each line only as far as its last
+  unit. The lift plate and the OTA output leave upwards and the rest downwards, so that no line
+  crosses a bus of the other group, and the summing-node line runs between two top-plate lines.
+- Top plates run on TopMetal2 in the gaps between rows, the floating plate towards the right and the
+  summing node and OTA input towards the left. The OTA input line runs between two summing-node lines
+  over a summing-node strip on TopMetal1, because its coupling to the top plate scales the integrator
+  gain through C_C1. Top-plate shields stand between the two groups wherever they meet.
+- Where a line of one group crosses a channel line of the other, a Metal5 patch on the top plate
+  lies between them.
+
+Extracted, the array couples about 0.5 fF from the summing node and 0.1 fF from the OTA input to the
+lift plate, and 1.1 fF and 0.2 fF to X. It adds about 0.2 pF across C_S1 and 10 fF from the OTA input
+to the top plate, which raise the integrator gain on the offset bench from about 0.205 to 0.26, and
+about 0.35 pF to the OTA output.

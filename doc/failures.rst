@@ -72,14 +72,109 @@ dipped to -0.45 V. S_Z2 now closes one gap before the plate of C_D2 falls.
 
 Simulator stops in the whole modulator
 --------------------------------------
-Whole-modulator runs stopped with 'timestep too small' at the top plate of C_S1 (xi1.top), at a
-cycle between 5 and 130 us that changed with the input, under gear, trapezoidal and backward-Euler
-integration, with KLU and Sparse, and with a 1 Gohm leak on that node. A bench of the sampler alone
-reproduced it at the falling edge of smp; there the gate of the boost PMOS had a second pull-down
-from g that fought its pull-up while g was still high. Removing it, with a stronger gate discharge,
-lets the sampler alone run 1536 cycles and keeps a gate drive of 0.94 V above vin, but the whole
-modulator still stopped, also with the bootstrapped switch replaced by a plain transmission gate in a
-scratch copy. The stops come at phase edges while a switch on that node sits at zero drain-source
-voltage. The whole-modulator decks now run at reltol 5e-3 with a 2 ns (fast) or 8 ns (slow) maximum
-step, which carried one 100 us run through; the cause is not found, and every row whose runs still
-stop is listed in signoff/pending.
+Whole-modulator runs stopped with 'timestep too small', every node NaN from then on. A step across a
+regenerative edge (the StrongARM and its SR latch, the t_d detector, the bootstrapped gate at smp)
+gives the PSP model, which has no voltage limiting, an iterate that overflows, and ngspice's
+convergence test, which compares differences against a tolerance, accepts a NaN as converged. With
+chgtol at 1e-14 the truncation check never shortens the step across nodes of a few fF. The decks had
+loosened reltol to 5e-3, which is no fix and is gone. Forced timepoints from pulse sources of the
+bench, every clock period, now run through the comparator decision, the t_d detector and both smp
+edges, placed from delays measured in a first run past the clear, and chgtol is 1e-16. With these,
+dc at tt (-0.5 and 0 FS) and at ff_hot (-0.5 FS) ran 168 cycles with every decision agreeing with its
+input, at 33 to 36 CPU-minutes a run, but tt at +0.5 FS still stopped at 108.6 us. At the default
+chgtol the same decks with the new clock generator stop at the p3 edges (ss_cold, 67.5 us, on the top
+plate of C_S1). The cause is not removed, and the rows that need the whole modulator are listed in
+signoff/pending.
+
+Comparator decisions tipped by the step
+---------------------------------------
+At a 2 ns maximum step ngspice stepped over the StrongARM's 50 ps regeneration and held it
+metastable or tipped it either way: 13 of 14 decisions contradicted the sign of o2 - vth at ff_hot.
+A 0.2 ns grid of timepoints through the decision fixed every decision in the runs made, and the
+decoder now fails a run in which a registered bit contradicts o2 - vth by more than the 20 mV
+offset budget.
+
+Sampler bottom plate shorting the input
+---------------------------------------
+The two switches of the boost capacitor's bottom plate conducted together at both smp edges and
+shorted vin to ground for some 0.15 ns, and a long-channel switch pumped its channel charge into the
+gate it drives (gn at -0.42 V, bb at -0.21 V at tt). The bottom plate now breaks before it makes,
+through a transmission gate to vin on rail-to-rail gates, the gate is precharged from vdd and falls
+over about 1 ns, and the long devices stay on. Every sampler node stays above -44 mV at tt, ss_cold
+and ff_hot (sampler bench).
+
+Noise bench at a railed operating point
+---------------------------------------
+dc paths of 1e12 to 1e18 ohm let leakage rail O1 at 32 mV in the integrate deck of the noise and
+stability benches, so OTA1 had a gain of 15 there. Inductors now hold the islands at their dc
+levels, O1 sits 0.24 V above N1, and the noise bench fails when the hold, O1's range or the gain
+is missed. Its integrate sample had counted C_L1's charge in full, which returns only as a first
+difference, and its reset sample read N1 alone, which counted a flat tail of S_U1's noise that S1
+follows. The samples are now the charge on C_I1 less C_L1's share and k V_N1 - V_top.
+
+OTA1's tail noise
+-----------------
+The noise of the bias current reached the integrate sample through OTA1's tail and made about a
+third of its noise at ff_hot. The tail gate is filtered near 100 kHz by rhigh and 2 pF.
+
+noise_slow at ff_hot
+--------------------
+With OTA1 as its own cell (pair twice as wide at twice the current, C_c 1.6 pF) slow mode read
+10.10 uVrms at ff_hot. The noise of vcm between fs/8 and fs folds in, and the vcm filter corner
+(32 kHz) sat at fs/8 in slow mode. The filter resistor was doubled, for a corner of 16 kHz, and the
+row reads 9.46 uVrms there with the capacitor array extracted (noise bench).
+
+vlo buffer at a third of its bias
+---------------------------------
+Cut to a third of its bias to pay for OTA1, the vlo buffer still restored the C_S1 kick within a
+cycle but rang inside p1, and the first settle step at ss_cold moved by 28 mV. It runs at half its
+bias (vlo_kick bench: kick of 51 to 62 mV, error below 0.03 mV a cycle later).
+
+Lift with the OTA open
+----------------------
+Into p1, P1 lifted X1 before S_U1 closed, so OTA1 had no feedback and O1 reached 1.74 to 1.81 V. S_U
+now closes first and the lift plate is driven by a latched, current-limited driver. With a strong
+pull-up O1 still reached 1.28 V at tt, because P's current arrived through C_I1 faster than OTA1
+answered, so the pull-up has a soft start of about 20 ns. Releasing the sink at the S_U edge let P
+follow O1 down to -0.20 V, so the sink stays on until the soft start has begun, and starting the
+ramp-down as S_U opened pulled O1 and O2 to -98 mV, so P is held at vdd until S_R closes. A surge of
+the switched sink as S_R1 closed kicked its mirror gate and dragged S1 down by 0.15 V, which 1.5 pF
+on each mirror gate removed. O1 now peaks at 1.02 to 1.05 V (lift bench), but P1 still dips to
+-69 to -100 mV and O1 to -133 mV at ff_hot, which stays listed.
+
+Top plate above the supply as S_U1 closes
+-----------------------------------------
+With S1 floating as S_U1 closed, the jump of N1 to O1 carried S1 and the floating top plate of C_S1
+to 1.52 V at tt, and C_D2's plate to 1.34 V in p3. S_Z now closes before S_U in both integrators.
+
+t_d with the real bias current
+------------------------------
+Fed from the bias block, the NMOS-threshold detector of t_d spread fourfold over the corners, which
+left p3 under 90 ns, and its positive feedback stopped ngspice at ff_hot on a ramp node of a few
+fF. An inverter whose trip follows vdd/2 now ends t_d (96 to 205 ns fast), and the 40 ns hold of S_U1
+after S_Z1 comes from an rppd and MIM delay (42 to 69 ns) in place of a ramp on the bias current.
+
+Clear released early
+--------------------
+In the block benches the four latches of the clear counter set together as ready rose, so clear fell
+at the first clk edge or mid-cycle. Each latch is now held reset until the one before it has set,
+with stronger reset devices, and clear falls at the second rising edge of clk after ready at every
+corner (clockgen bench).
+
+Capacitor array coupling into the summing node
+----------------------------------------------
+The first routing of caps1 shielded the summing node and OTA1's input with lines of the OTA output.
+Extracted, it moved the offset bench from -0.15 to -2.19 mV and the gain from 0.199 to 0.258 (tt,
+two mismatch samples). The summing node and the OTA input are held in p1, so coupling to the OTA
+output, X or P moves charge into C_I1 every cycle, and coupling from the OTA input to the top plate
+scales the gain through C_C1. The array now shields them with the top plate of C_S1, runs every line
+only as far as its last unit, crosses the two groups only over top-plate patches and puts a
+summing-node strip under the OTA-input lines (doc/design.rst, Layout).
+
+Offset bench on OTA1's floor
+----------------------------
+On the bench that runs integrator 1 on its own clock generator, mismatch moves the release of clear by
+one cycle, which inverted the alternating bit pattern. Half of the samples then stepped y1 down from
+its reset level first and ran it near 0.22 V, where OTA1 compresses, and two samples read 0.28 and
+0.89 mV (3 sigma 1.9 mV). A first run now finds the clear edge and places the pattern so that the
+first cycle integrates against vrefn, and the same two samples read 0.12 and 0.28 mV.

@@ -1,0 +1,59 @@
+Corner crossings
+================
+
+The short block benches were run once, outside CI, at the crossings that the specification's ranges
+allow, by ``make crossings`` (``signoff sim bench/crossings.toml``) on 2026-12-24. Every analog block
+is simulated from its schematic, with caps1 from its extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process, supply, temperature, passives
+     - stab fast / slow (deg)
+     - noise fast / slow (uVrms)
+     - startup (us)
+     - clock generator
+   * - ss_hot_low
+     - ss, 1.1 V, 70 C, slow
+     - 91.4 / 61.2
+     - 8.29 / 8.60
+     - 0.12
+     - order 0, t_d 143 ns, least gap 11.8 ns
+   * - ss_cold_high
+     - ss, 1.3 V, -10 C, slow
+     - not measured (0)
+     - ngspice failed
+     - 0.17
+     - fails: t_d never ends (36 order errors)
+   * - ff_hot_low
+     - ff, 1.1 V, 70 C, fast
+     - 84.7 / 58.7
+     - 9.37 / 9.51
+     - 0.00
+     - order 0, t_d 83 ns, least gap 5.7 ns
+   * - ff_cold_low
+     - ff, 1.1 V, -10 C, fast
+     - 83.7 / 57.5
+     - 8.18 / 8.35
+     - 0.03
+     - order 0, t_d 117 ns, least gap 5.3 ns
+   * - ss_fast_passives
+     - ss, 1.1 V, -10 C, fast
+     - not measured (0)
+     - ngspice failed
+     - 0.29
+     - order 0, t_d 136 ns, least gap 9.3 ns
+   * - ff_slow_passives
+     - ff, 1.3 V, 70 C, slow
+     - 88.6 / 62.2
+     - 8.46 / 8.52
+     - 0.00
+     - order 0, t_d 145 ns, least gap 5.5 ns
+
+Three failures are open and listed in ``signoff/pending`` (crossings). At ss, 1.3 V and -10 C the
+t_d ramp of the clock generator never reaches the trip of its inverter, so lat never falls and p1
+never starts. At the two ss and cold crossings other than the locked ss_cold corner the noise
+bench's integrate deck and the stab bench fail to find their operating points, so neither gives a
+figure. The settle, offset and whole-modulator benches were not run at the crossings, and neither
+were the change of the slow pin during a conversion and an input beyond the references.

@@ -27,34 +27,43 @@ The design itself and its phases are in `doc/design.rst`, the review of the plan
 
 ## Results
 
-Figures from one whole run of `signoff run signoff/bastrel.toml` on 2026-12-24 (the command that CI
-makes), at tt, ss_cold and ff_hot, on the schematic: every analog block as transistors, with estimated MIM
-bottom-plate and wire loads. No figure comes from the model or from an extracted layout, since neither
-exists yet. The worst corner is given.
+Figures from `signoff sim signoff/bastrel.toml BENCH` runs made on 2026-12-24, one bench at a time, at
+tt, ss_cold and ff_hot unless a corner is named. Every analog block is simulated from its transistor
+schematic with estimated wire loads, except integrator 1's capacitor array (caps1), which is drawn and
+simulated from its extraction. No figure comes from a model, and OTA1 and the sampler are not drawn
+yet. The worst corner is given. `bash .ci/run` repeats every row in one `signoff run`.
 
 | row | limit | figure | corner | kind | status |
 |---|---|---|---|---|---|
-| sumnode_fast | >= 50 mV | not measured | | transistors | simulator stop before the end of the step window |
-| sumnode_slow | >= 50 mV | not measured | | transistors | simulator stop |
-| dc | +-2 % FS | +130 % FS (1 of 9 runs) | ff_hot, -0.5 FS | transistors | unmet; 8 runs stopped |
-| func_wide | +-2 % FS | +1.25 % FS (1 of 4 runs) | tt, -0.75 FS | transistors | met where it ran; 3 runs stopped |
-| func_slow | +-2 % FS | not measured | | transistors | simulator stop |
-| settle_fast | <= 300 ns | 252 ns | ss_cold | schematic, bench phases | met |
-| settle_slow | <= 1200 ns | 856 ns | ff_hot | schematic, bench phases | met |
-| noise_fast | <= 10 uVrms | 16.1 uVrms (14.1 at tt) | ff_hot | schematic estimate | unmet |
-| noise_slow | <= 10 uVrms | 18.4 uVrms (13.9 at tt) | ss_cold | schematic estimate | unmet |
-| offset | +-1 mV, 3 sigma | -0.23 mV | tt, 30 samples | transistors | met |
-| power | <= 150 uW | 135 uW | tt | transistors | met |
-| stab_fast | >= 50 deg | 65.9 deg | ff_hot | schematic | met |
-| stab_slow | >= 50 deg | 57.3 deg | ff_hot | schematic | met |
-| startup | <= 20 us | 0.39 us | ss_cold | schematic | met |
+| sumnode_fast, sumnode_slow | >= 50 mV | not measured | | transistors | whole-modulator run over its 12-minute limit |
+| dc | +-2 % FS | not measured since the phase changes | | transistors | over its 12-minute limit; see below |
+| func_wide, func_slow | +-2 % FS | not measured | | transistors | over its 12-minute limit |
+| settle_fast | <= 300 ns | 334 ns (255 at tt) | ss_cold | transistors, caps1 extracted | unmet |
+| settle_slow | <= 1200 ns | 820 ns | ff_hot | transistors (caps1 schematic) | met |
+| noise_fast | <= 10 uVrms | 9.36 uVrms (8.22 at tt) | ff_hot | schematic estimate, caps1 extracted | met |
+| noise_slow | <= 10 uVrms | 9.46 uVrms (8.41 at tt) | ff_hot | schematic estimate, caps1 extracted | met |
+| offset | +-1 mV, 3 sigma | 0.54 mV (2 samples; the row runs 30) | tt | transistors, caps1 extracted | met on 2 samples |
+| power | <= 150 uW | not measured | tt | transistors | whole-modulator run over its limit; block currents give about 140 to 144 uW |
+| stab_fast, stab_slow | >= 50 deg | 87.2 deg, 59.6 deg | tt | transistors, caps1 extracted | met |
+| startup | <= 20 us | 0.39 us | ss_cold | transistors | met |
 | sndr_fast, sndr_slow, agree | | | | model | model not built |
 | dec_* | | | | logic | decimator not built |
 
-The whole run took 21 minutes of wall time on 8 cores (126 CPU-minutes). A 100 us whole-modulator run at tt took
-5.1 CPU-minutes in fast mode at the 2 ns maximum step, so a run of 160 cycles takes about 9, above the
-5 minutes budgeted. Most whole-modulator runs still stop with 'timestep too small' at the top plate of C_S1
-(`doc/failures.rst`), which is why most transfer and summing-node rows are not measured yet.
+Whole-modulator runs still need chgtol 1e-16 and forced timepoints through every regenerative edge,
+and then take 33 to 36 CPU-minutes for 168 cycles (the budget is 10). On the phases before this
+session's changes they read -0.096 % FS (tt, -0.5 FS), -0.144 % FS (tt, 0) and -0.192 % FS (ff_hot,
+-0.5 FS), with every one of 169 to 172 comparator decisions agreeing with the sign of o2 - vth, while
+tt at +0.5 FS stopped at 108.6 us. At the default chgtol the runs stop on the top plate of C_S1 at a
+p3 or p1 edge (ss_cold at 67.5 us, ff_hot at 76.3 us). Because CI cannot afford 26 runs of that length,
+each whole-modulator bench is limited to 12 minutes and its rows stay in `signoff/pending`.
+
+The clock generator and sampler benches have no locked row, so `signoff run` skips them; `make blocks`
+runs them at the three corners: no order or clear error, t_d 96 to 205 ns in fast mode and the hold of
+S_U1 after S_Z1 42 to 69 ns, but the sampler's bottom plate falls to -82 mV (listed). The layout of caps1 (below) is DRC-clean,
+matches its schematic and passes the project's own LU.b and wide-line spacing measure
+(`layout/rules.py`).
+
+![caps1 layout](doc/caps1_layout.png)
 
 Rows that are unmet or not built are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -79,8 +88,9 @@ line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that e
 pending list.
 
 ```
-make run      # the dc bench at tt (three DC inputs); plots the last cycles of the +0.5 FS run
-make check    # unit tests, then signoff run on each configuration in signoff/
+make run        # the dc bench at tt (three DC inputs); plots the last cycles of the zero-input run
+make check      # unit tests, the block benches without a row, then signoff run on each configuration
+make crossings  # the short block benches at the corner crossings, outside CI (doc/crossings.rst)
 ```
 
 `bash .ci/run` installs the Python packages and calls `make check`.
@@ -91,6 +101,7 @@ make check    # unit tests, then signoff run on each configuration in signoff/
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit per block; integrator1, integrator2 and bastrel hold instances only |
 | bench/ | ngspice testbenches and the measurement scripts they call |
+| layout/ | the klayout.db script that draws caps1 and the own measure of two layout rules |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, planted faults in tests/faults/ |
 | doc/ | design notes, design review, failures, plots |
