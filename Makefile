@@ -23,9 +23,8 @@ blocks:
 	-$(PYTHON) bench/expect.py build/blocks/spec/sampler "vmin_mv>=-50"
 
 signoff: layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	  echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # short block benches at the corner crossings, outside CI
 crossings: layout

@@ -2,8 +2,9 @@ Integrator 1 input-referred offset from alternating references, mid-scale input
 .include stage.inc
 
 * the clock runs from tclk0, about 1 us before the bias block is ready, and clear falls two rising
-* edges after ready (about 12.4 us at tt); the bench runs at tt alone, and cycles count from that edge
-.param tc=976.5625n tclk0=9.5u tclear=13.5u cycles=8
+* edges after ready (about 12.4 us at tt, up to 15.4 us with mismatch); the bench runs at tt alone, and
+* cycles count from that edge
+.param tc=976.5625n tclk0=9.5u tclear=16.5u cycles=8
 
 vsup vdd 0 pwl(0 0 1u {vdd})
 vclk clk_src 0 pulse(0 {vdd} {tclk0} 1n 1n {tc/2-1n} {tc})

@@ -1,7 +1,10 @@
 OTA loop stability in the reset and integrate configurations, fast and slow mode
 
 vdd vdd 0 {vdd}
-vslow slow 0 dc 0
+* slow is a parameter, so slow mode is a fresh circuit whose operating point starts from zero; after
+* an alter, the slow op started from the fast-mode solution and lost the bias core to NaN at ss_cold
+.param slowv=0
+vslow slow 0 dc {slowv}
 
 * one bias block for each group of loops, so every OTA and lift driver takes its own sink
 xbr vdd 0 slow ibr1 ibr2 dr1 dr2 ckr vcmr vlor vthr rdyr bias
@@ -91,7 +94,8 @@ set num_threads=1
 let mode = 0
 while mode < 2
   if mode = 1
-    alter vslow dc = $&supply
+    alterparam slowv = $&supply
+    reset
   end
   op
   let op_o1_reset = v(or1)

@@ -178,3 +178,15 @@ one cycle, which inverted the alternating bit pattern. Half of the samples then 
 its reset level first and ran it near 0.22 V, where OTA1 compresses, and two samples read 0.28 and
 0.89 mV (3 sigma 1.9 mV). A first run now finds the clear edge and places the pattern so that the
 first cycle integrates against vrefn, and the same two samples read 0.12 and 0.28 mV.
+
+Stability bench without an operating point
+------------------------------------------
+At ss_cold the stability bench found no operating point (CI run of the previous build). Direct Newton
+and both gmin-stepping methods fail even on a single bias block at tt, because the PSP devices have no
+junction limiting and the ready chain is two inverters after a current-balance node. Source stepping
+then decided the bench by chance, so that the same netlist passed or failed as a parameter was written
+as a constant, and the slow-mode op, started from the fast-mode solution after an alter, lost the bias
+core to NaN. Slow mode is now a parameter with a reset, so each op starts from zero, and every node
+has 1 TOhm to ground (rshunt in the solver options), which gives capacitor-only nodes such as the
+bootstrap plates a DC level. Both ops are found at tt, ss_cold and ff_hot, still by source stepping at
+tt and ss_cold (stab bench, run stab_rsh).
