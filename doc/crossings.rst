@@ -22,8 +22,8 @@ is simulated from its schematic, with caps1 from its extraction.
      - order 0, t_d 143 ns, least gap 11.8 ns
    * - ss_cold_high
      - ss, 1.3 V, -10 C, slow
-     - not measured (0)
-     - ngspice failed
+     - 88.9 / 60.2
+     - 7.29 / 7.51
      - 0.17
      - fails: t_d never ends (36 order errors)
    * - ff_hot_low
@@ -40,8 +40,8 @@ is simulated from its schematic, with caps1 from its extraction.
      - order 0, t_d 117 ns, least gap 5.3 ns
    * - ss_fast_passives
      - ss, 1.1 V, -10 C, fast
-     - not measured (0)
-     - ngspice failed
+     - 84.3 / 57.2
+     - 8.04 / 8.38
      - 0.29
      - order 0, t_d 136 ns, least gap 9.3 ns
    * - ff_slow_passives
@@ -51,9 +51,11 @@ is simulated from its schematic, with caps1 from its extraction.
      - 0.00
      - order 0, t_d 145 ns, least gap 5.5 ns
 
-Three failures are open and listed in ``signoff/pending`` (crossings). At ss, 1.3 V and -10 C the
-t_d ramp of the clock generator never reaches the trip of its inverter, so lat never falls and p1
-never starts. At the two ss and cold crossings other than the locked ss_cold corner the noise
-bench's integrate deck and the stab bench fail to find their operating points, so neither gives a
-figure. The settle, offset and whole-modulator benches were not run at the crossings, and neither
-were the change of the slow pin during a conversion and an input beyond the references.
+One failure is open and listed in ``signoff/pending`` (crossings). At ss, 1.3 V and -10 C the t_d
+ramp of the clock generator never reaches the trip of its inverter, so lat never falls and p1 never
+starts. In the first run the stab and noise benches found no operating point at ss_cold_high and
+ss_fast_passives. Their figures above come from a second run of those two benches at those two
+crossings (``signoff sim bench/crossings.toml stab noise``), after slow mode was made a fresh circuit
+in the stab bench and the solver got a 1 TOhm shunt on every node (doc/failures.rst). The settle,
+offset and whole-modulator benches were not run at the crossings, and neither were the change of the
+slow pin during a conversion and an input beyond the references.
