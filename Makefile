@@ -14,6 +14,7 @@ test:
 layout:
 	PNG=$(PNG) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/integrator1.py
 	$(PYTHON) layout/rules.py build/layout/caps1.gds
+	$(PYTHON) layout/rules.py build/layout/ota1.gds
 
 # block benches that no locked row uses, so signoff run skips them
 blocks:

@@ -79,7 +79,7 @@ Layout
 Integrator 1's capacitor array (caps1) is drawn by ``layout/integrator1.py`` with the kit's cmim
 PCell. Its 42 units of 0.5 pF (18.2 um square) sit in six rows of seven, common-centroid by
 construction (rows 4 to 6 are rows 1 to 3 turned by 180 degrees), inside a ring of 30 dummies whose
-plates are shorted together on the driven top plate of C_S1. OTA1 and the sampler are not drawn yet.
+plates are shorted together on the driven top plate of C_S1. The sampler is not drawn yet.
 
 The array is routed for charge, not for area. The summing node (C_S1's top plate and C_C1's bottom
 plate) and the OTA input (C_C1's top plate) are held in p1, so any coupling from them to the lift
@@ -103,3 +103,22 @@ Extracted, the array couples about 0.5 fF from the summing node and 0.1 fF from 
 lift plate, and 1.1 fF and 0.2 fF to X. It adds about 0.2 pF across C_S1 and 10 fF from the OTA input
 to the top plate, which raise the integrator gain on the offset bench from about 0.205 to 0.26, and
 about 0.35 pF to the OTA output.
+
+OTA1 is drawn by the same script from the kit's MOS, tap, rhigh, rppd and cmim PCells, and covers
+98 by 95 um. The NMOS mirror and output sink sit in two rows over one substrate tie at the bottom,
+the input pair in its own well tied to tail above them, and the bias diode, tail and output source
+in one vdd-well row above that. Each net has a Metal3 column in a channel right of the rows; the
+three resistors lie right of the channel and the three capacitors in a row above everything. The
+resistors are straight segments in series (rhigh of 25 um, ten for the tail filter and 24 for the
+class-AB gate, in a vdd well because their bulk is vdd; rppd of 9 um, two for the zero), because a
+bent PCell's length does not extract as drawn.
+
+The input pair is the matched part. Each device is four parts of four fingers in two rows, ABBA over
+BAAB, continuous with a two-finger dummy at each row end whose gate, drain and source go to tail.
+The inn gates of both rows share one plate between the rows, and d1 takes the drain track next to
+it, so that inn sees the diode node rather than d2. The inputs' columns run between the supply
+columns. The mirror halves share a source in one row. Extracted, the wiring adds 355 fF in all,
+15 fF on inn and 19 fF on inp (most of it to tail), 0.6 fF from inn to d2 and 1.8 fF between the
+inputs.
+
+.. image:: ota1_layout.png
