@@ -38,7 +38,7 @@ vck vdd ib_clk 0
 * read the common-mode gain of a follower
 vota n inn dc 0 ac 0
 xota vdd 0 vcm inn o ib_ota1 ota1
-xugr vdd 0 o n s x p vlo pz pr prb pi pib ib_drv1 ugr
+xugr vdd 0 o n s x p vlo pz pr prb pi pib ib_drv1 ugr sink=80
 xcaps top s o x p x s n caps1
 xload o vlo 0 0 0 0 0 0 0 0 caps2
 

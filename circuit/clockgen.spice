@@ -38,13 +38,13 @@ xnc y c n vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+
 .ends cg_oai21
 
 * gap delay, non-inverting
-.subckt cg_gap a y vdd vss
+.subckt cg_gap a y vdd vss c=11.5u
 * two equal stages share the gap, and the wider pmos evens the rise and fall edges
 xi1 a s vdd vss cg_inv wp=0.45u l=0.26u
-* 198 fF on each stage gives about 4.7 ns a gap at ff_hot
-xc1 s vss cap_cmim w=11.5u l=11.5u
+* 198 fF on each stage gives about 4.7 ns a gap at ff_hot, 12.5 ns at ss_cold
+xc1 s vss cap_cmim w={c} l={c}
 xi2 s y vdd vss cg_inv wp=0.45u l=0.26u
-xc2 y vss cap_cmim w=11.5u l=11.5u
+xc2 y vss cap_cmim w={c} l={c}
 .ends cg_gap
 
 * set-only latch, held clear while rb or rc is low
@@ -122,19 +122,29 @@ xh5 nd4 nd5 vdd vss cg_gap
 
 * hold delay of p2
 * s_u1 must open at least 40 ns after s_z1, so that the reset loop stores on c_c1 the charge left on
-* s1. An rppd and mim delay holds that within about 1.5x over corners, where a ramp from the bias
-* current spread 2.5x; it charges while clk is low and is emptied at once when clk rises.
+* s1. An rppd and mim delay charges while clk is low and is emptied at once when clk rises.
 xhd clk hin vdd vss cg_inv wn=0.3u wp=0.6u
-xrh hin hold vss rppd w=0.5u l=170u
+xrh hin hold vss rppd w=0.5u l=122u
 xch hold vss cap_cmim w=25.8u l=25.8u
 xmh hold clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* long channel limits the crossover current while hold passes the trip point slowly
-xhi hold hs vdd vss cg_inv wn=0.3u wp=0.6u l=0.5u
+
+* hold detector
+* skewed to trip some |vtp| below vdd rather than at vdd/2, so the trip falls as the rc slows and
+* the hold spreads 47 to 60 ns over tt, ss_cold and ff_hot instead of 42 to 69. The rc and |vtp|
+* follow separate corners, so at ss transistors with fast passives and at ff_cold_low it reads
+* 41.6 ns; do not skew it further without rerunning the crossings.
+xhp hs hold vdd vdd sg13_lv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* weak and long, which also limits the crossover current while hold passes the trip point slowly
+xhn hs hold vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xhe hs e vdd vss cg_inv
-xe1 e e1 vdd vss cg_gap
-xe2 e1 e2 vdd vss cg_gap
+
+* edges after the hold
+* half gaps, about 2.7 ns at ff_hot and 6.5 ns at ss_cold: every ns between s_u1 and s_r1 delays the
+* settling of p2, and the input and reference switches still stay two half gaps apart
+xe1 e e1 vdd vss cg_gap c=8.1u
+xe2 e1 e2 vdd vss cg_gap c=8.1u
 xne2 e2 ne2 vdd vss cg_inv
-xe3 e2 e3 vdd vss cg_gap
+xe3 e2 e3 vdd vss cg_gap c=8.1u
 xne3 e3 ne3 vdd vss cg_inv
 
 * p3 phases

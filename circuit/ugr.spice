@@ -1,4 +1,4 @@
-.subckt ugr vdd vss o n s x p vlo pz pr prb pi pib ib_drv
+.subckt ugr vdd vss o n s x p vlo pz pr prb pi pib ib_drv sink=64
 
 * unity-gain switch
 * w 4u keeps ron near 0.6 kohm at ss_cold, so the pole with c_c1 in reset stays near 90 mhz
@@ -18,7 +18,8 @@ xsr x pi s vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsrd s pib s vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * lift driver
-* p rises at 128 ib_drv from the moment s_u closes and falls at 64 ib_drv from the moment s_r closes.
+* p rises at 128 ib_drv from the moment s_u closes and falls at sink x ib_drv from the moment s_r
+* closes.
 * Between those edges p is always driven, so it never floats with o or x; clear holds p low.
 xpd ib_drv ib_drv vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 1.5 pF on each mirror gate; without them the drain steps of the switched mirrors kicked the gates
@@ -53,9 +54,9 @@ xeu p gu pb vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12
 xsw p pi k vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xswg p gu k vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* sink at 64 ib_drv, every finger 1u wide so the ratios hold
+* sink at sink x ib_drv, every finger 1u wide so the ratios hold
 xpm vbn ib_drv vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnd vbn vbn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcbn vbn vss cap_cmim w=31.6u l=31.6u
-xsink k vbn vss vss sg13_lv_nmos w=64u l=1u ng=64 as=11.05p ad=11.05p ps=87.1u pd=87.1u
+xsink k vbn vss vss sg13_lv_nmos w={sink*1u} l=1u ng={sink} as={sink*0.1727p} ad={sink*0.1727p} ps={sink*1.361u} pd={sink*1.361u}
 .ends ugr

@@ -178,3 +178,24 @@ one cycle, which inverted the alternating bit pattern. Half of the samples then 
 its reset level first and ran it near 0.22 V, where OTA1 compresses, and two samples read 0.28 and
 0.89 mV (3 sigma 1.9 mV). A first run now finds the clear edge and places the pattern so that the
 first cycle integrates against vrefn, and the same two samples read 0.12 and 0.28 mV.
+
+settle_fast at ss_cold behind the hold of S_U1
+-----------------------------------------------
+With S_U1 held at least 40 ns after S_Z1, settle_fast read 334.3 ns at ss_cold with caps1 extracted.
+The settle bench's waveforms there put S_U1 at 70 ns into p2, the input switch at 82 ns, S_R1 at 96 ns
+and the reference at 109 ns, and P1 reached 2 % of its swing at 198 ns. The worst step is vin 0.28 V
+against vrefp from the clear state: the lift charge that S_R1 joins to S1 and the rising reference
+hold O1 on its floor (-15 mV) from about 105 to 170 ns, until P1 has taken the charge back, and O1
+then settles with a time constant of 23 ns. Three changes share the 52 ns. The hold detector is an
+inverter skewed to trip near vdd - |vtp|, so its trip falls where the rc is slow, and a 122 um rppd
+gives 47 to 60 ns over ff_hot and ss_cold in place of 42 to 69. The three gaps after the hold are half
+gaps. P1 falls at 80 ib_drv in integrator 1 (sink, a new parameter of ugr) in place of 64. ss_cold now
+reads 282.6 ns, tt 217.3 and ff_hot 213.6 (settle bench). The ramp ratio tracks the bias, which is
+about three times as fast at ff_hot, and there the step from lifted y1 takes S1 to -20.6 mV and O1 to
+-146 mV, against 10.8 and -130 mV before; at 96 ib_drv S1 fell to -64 mV, so the ratio stays at 80.
+The rc and |vtp| follow separate corners, so a standalone run of the hold reads 41.6 ns at ss with
+fast passives and at ff_cold_low.
+settle_slow at ff_hot reads 399.1 ns. At ss_cold the same bench now stops with 'timestep too small' at
+5.959 us, during the clear and 6 ns after a fall of clk, as the reset of the t_d ramp (0.53 V)
+carries it through the detector's trip. The new clock generator with the old sink runs past that
+instant, and so does the old design, so the stop is open and settle_slow has no figure at ss_cold.
