@@ -195,7 +195,11 @@ about three times as fast at ff_hot, and there the step from lifted y1 takes S1 
 -146 mV, against 10.8 and -130 mV before; at 96 ib_drv S1 fell to -64 mV, so the ratio stays at 80.
 The rc and |vtp| follow separate corners, so a standalone run of the hold reads 41.6 ns at ss with
 fast passives and at ff_cold_low.
-settle_slow at ff_hot reads 399.1 ns. At ss_cold the same bench now stops with 'timestep too small' at
-5.959 us, during the clear and 6 ns after a fall of clk, as the reset of the t_d ramp (0.53 V)
-carries it through the detector's trip. The new clock generator with the old sink runs past that
-instant, and so does the old design, so the stop is open and settle_slow has no figure at ss_cold.
+
+settle_slow reads 399.1 ns at ff_hot with these changes, but at ss_cold the bench now stops with
+'timestep too small' at 5.959 us, inside the clear, 6 ns after a fall of clk. At that step the SR
+latch behind the StrongARM of the load comparator in the xhi stage tips from q 1.1 V, qb 0 to 0.26 and
+0.80 V while the reset of the t_d ramp carries it through the detector's trip. The old design and the
+new clock generator with a sink of 64 both run past that instant, so the faster sink only moves the
+steps onto the latch's edge. The settle decks force no timepoints through the comparator, which there
+is a load alone; the stop is open and settle_slow has no figure at ss_cold.
