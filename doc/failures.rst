@@ -200,6 +200,6 @@ settle_slow reads 399.1 ns at ff_hot with these changes, but at ss_cold the benc
 'timestep too small' at 5.959 us, inside the clear, 6 ns after a fall of clk. At that step the SR
 latch behind the StrongARM of the load comparator in the xhi stage tips from q 1.1 V, qb 0 to 0.26 and
 0.80 V while the reset of the t_d ramp carries it through the detector's trip. The old design and the
-new clock generator with a sink of 64 both run past that instant, so the faster sink only moves the
-steps onto the latch's edge. The settle decks force no timepoints through the comparator, which there
-is a load alone; the stop is open and settle_slow has no figure at ss_cold.
+new clock generator with a sink of 64 both run past that instant; whether the latch really tips there
+or ngspice steps across its edge is not settled. The settle decks force no timepoints through the
+comparator, which there is a load alone. The stop is open and settle_slow has no figure at ss_cold.
