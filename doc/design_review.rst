@@ -111,7 +111,7 @@ Review of the first whole-modulator build
      - The CPU budget of 5 minutes a run assumed default step control.
      - blocks
      - Not met. A run of 168 cycles at chgtol 1e-16 takes 33 to 36 CPU-minutes, so the 25 whole-
-       modulator runs would take CI past its 120 minutes. Each such bench is capped at 20 minutes in
+       modulator runs would take CI past its 120 minutes. Each such bench is capped at 12 minutes in
        signoff/bastrel.toml.
      - open, listed in signoff/pending; CI wall time in the README
    * - 13
@@ -132,8 +132,9 @@ Review of the first whole-modulator build
      - In p2 the reference step reached S1 while O1 was on its floor: S1 at 30 mV at ff_hot (y1 0.57 V,
        vin 0.95 V, bit 0).
      - blocks
-     - Not fixed. With the new phases S1 falls to 0.8 mV in fast mode and -29.5 mV in slow mode in that
-       case at ff_hot. A later reference, a smaller lift or a higher vlo were not tried.
+     - Not fixed. With the present phases and P1 falling at 80 ib_drv, S1 falls to -20.6 mV in fast
+       mode in that case at ff_hot (settle bench, OTA1 from its schematic), against 0.8 mV at 64 ib_drv.
+       A later reference, a smaller lift or a higher vlo were not tried.
      - settle bench (s1_step_min_mv), listed under the sumnode rows
    * - 16
      - Noise read 14.1 uVrms at tt against 10.
@@ -175,8 +176,9 @@ Review of the first whole-modulator build
        V.
      - costs margin
      - Break-before-make through a transmission gate, gate precharged from vdd, slow gate edges. Lowest
-       node -43 mV at tt, -41 mV at ss_cold, -36 mV at ff_hot.
-     - sampler bench (make blocks)
+       node -43 mV at tt, -41 mV at ss_cold, -36 mV at ff_hot on the clock generator of that fix; on the
+       reordered clock generator bb fell to -82 mV at tt, which is open.
+     - sampler bench (make blocks), listed in signoff/pending (sampler)
    * - 22
      - The offset bench fed OTA1 and vcm/vlo from ideal sources, and the clockgen bench was not run in
        CI.

@@ -29,41 +29,44 @@ The design itself and its phases are in `doc/design.rst`, the review of the plan
 
 Figures from `signoff sim signoff/bastrel.toml BENCH` runs made on 2026-12-24, one bench at a time, at
 tt, ss_cold and ff_hot unless a corner is named. Every analog block is simulated from its transistor
-schematic with estimated wire loads, except integrator 1's capacitor array (caps1), which is drawn and
-simulated from its extraction. No figure comes from a model, and OTA1 and the sampler are not drawn
-yet. The worst corner is given. `bash .ci/run` repeats every row in one `signoff run`.
+schematic with estimated wire loads, except integrator 1's capacitor array (caps1) and OTA1, which are
+drawn and simulated from their extraction. No figure comes from a model, and the sampler is not drawn
+yet. The worst corner is given, and the run folder under `build/exp/` is named. `bash .ci/run` repeats
+every row in one `signoff run`.
 
-| row | limit | figure | corner | kind | status |
-|---|---|---|---|---|---|
-| sumnode_fast, sumnode_slow | >= 50 mV | not measured | | transistors | whole-modulator run over its 12-minute limit |
-| dc | +-2 % FS | not measured since the phase changes | | transistors | over its 12-minute limit; see below |
-| func_wide, func_slow | +-2 % FS | not measured | | transistors | over its 12-minute limit |
-| settle_fast | <= 300 ns | 334 ns (255 at tt) | ss_cold | transistors, caps1 extracted | unmet |
-| settle_slow | <= 1200 ns | 820 ns | ff_hot | transistors (caps1 schematic) | met |
-| noise_fast | <= 10 uVrms | 9.36 uVrms (8.22 at tt) | ff_hot | schematic estimate, caps1 extracted | met |
-| noise_slow | <= 10 uVrms | 9.46 uVrms (8.41 at tt) | ff_hot | schematic estimate, caps1 extracted | met |
-| offset | +-1 mV, 3 sigma | 0.54 mV (2 samples; the row runs 30) | tt | transistors, caps1 extracted | met on 2 samples |
-| power | <= 150 uW | not measured | tt | transistors | whole-modulator run over its limit; block currents give about 140 to 144 uW |
-| stab_fast, stab_slow | >= 50 deg | 87.2 deg, 59.6 deg | tt | transistors, caps1 extracted | met |
-| startup | <= 20 us | 0.39 us | ss_cold | transistors | met |
-| sndr_fast, sndr_slow, agree | | | | model | model not built |
-| dec_* | | | | logic | decimator not built |
+| row | limit | figure | corner | kind | run | status |
+|---|---|---|---|---|---|---|
+| sumnode_fast, sumnode_slow | >= 50 mV | not measured | | transistors | | whole-modulator run over its 12-minute limit |
+| dc | +-2 % FS | not measured since the phase changes | | transistors | | over its 12-minute limit; see below |
+| func_wide, func_slow | +-2 % FS | not measured | | transistors | | over its 12-minute limit |
+| settle_fast | <= 300 ns | 280.8 ns (214.0 at tt, 213.5 at ff_hot) | ss_cold | transistors, caps1 and OTA1 extracted | mrg_settle, mrg_settle2 | met |
+| settle_slow | <= 1200 ns | 734.8 ns (514.9 at tt); ff_hot stopped | ss_cold | transistors, caps1 and OTA1 extracted | mrg_settle, mrg_settle2 | unmet: no figure at ff_hot |
+| noise_fast | <= 10 uVrms | 8.13 uVrms at tt; 9.37 at ff_hot with OTA1 from its schematic | tt, ff_hot | schematic estimate | mrg_noise, noise_rsh | met |
+| noise_slow | <= 10 uVrms | 8.42 uVrms at tt; 9.46 at ff_hot with OTA1 from its schematic | tt, ff_hot | schematic estimate | mrg_noise, noise_rsh | met |
+| offset | +-1 mV, 3 sigma | OFFSET_FIGURE | tt | transistors, caps1 and OTA1 extracted | off30m | OFFSET_STATUS |
+| power | <= 150 uW | not measured | tt | transistors | | whole-modulator run over its limit; block currents give about 140 to 144 uW |
+| stab_fast, stab_slow | >= 50 deg | 81.2 deg, 57.5 deg | ff_hot | transistors, OTA1 extracted | mrg_stab | met |
+| startup | <= 20 us | 0.39 us | ss_cold | transistors | earlier CI run | met |
+| sndr_fast, sndr_slow, agree | | | | model | | model not built |
+| dec_* | | | | logic | | decimator not built |
 
-Whole-modulator runs still need chgtol 1e-16 and forced timepoints through every regenerative edge,
-and then take 33 to 36 CPU-minutes for 168 cycles (the budget is 10). On the phases before this
-session's changes they read -0.096 % FS (tt, -0.5 FS), -0.144 % FS (tt, 0) and -0.192 % FS (ff_hot,
+Whole-modulator runs need chgtol 1e-16 and forced timepoints through every regenerative edge, and
+then take 33 to 36 CPU-minutes for 168 cycles (the budget is 10). On the phases before the present
+clock generator they read -0.096 % FS (tt, -0.5 FS), -0.144 % FS (tt, 0) and -0.192 % FS (ff_hot,
 -0.5 FS), with every one of 169 to 172 comparator decisions agreeing with the sign of o2 - vth, while
 tt at +0.5 FS stopped at 108.6 us. At the default chgtol the runs stop on the top plate of C_S1 at a
 p3 or p1 edge (ss_cold at 67.5 us, ff_hot at 76.3 us). Because CI cannot afford 26 runs of that length,
 each whole-modulator bench is limited to 12 minutes and its rows stay in `signoff/pending`.
 
 The clock generator and sampler benches have no locked row, so `signoff run` skips them; `make blocks`
-runs them at the three corners: no order or clear error, t_d 96 to 205 ns in fast mode and the hold of
-S_U1 after S_Z1 42 to 69 ns, but the sampler's bottom plate falls to -82 mV (listed). The layout of caps1 (below) is DRC-clean,
-matches its schematic and passes the project's own LU.b and wide-line spacing measure
-(`layout/rules.py`).
+runs them at the three corners. The clock generator makes no order or clear error, and holds S_U1 47
+to 60 ns after S_Z1, with its smallest gap 2.8 ns at ff_hot (clockgen bench at the three corners,
+run fin_clockgen). The sampler's bottom plate fell to -82 mV on the previous clock generator, and
+`make blocks` prints its present figure as a listed miss. The layouts of caps1 and OTA1 (below) are DRC-clean, match their schematics and pass
+the project's own LU.b and wide-line spacing measure (`layout/rules.py`).
 
 ![caps1 layout](doc/caps1_layout.png)
+![OTA1 layout](doc/ota1_layout.png)
 
 Rows that are unmet or not built are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -101,7 +104,7 @@ make crossings  # the short block benches at the corner crossings, outside CI (d
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit per block; integrator1, integrator2 and bastrel hold instances only |
 | bench/ | ngspice testbenches and the measurement scripts they call |
-| layout/ | the klayout.db script that draws caps1 and the own measure of two layout rules |
+| layout/ | the klayout.db script that draws caps1 and OTA1, and the own measure of two layout rules |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, planted faults in tests/faults/ |
 | doc/ | design notes, design review, failures, plots |
