@@ -214,4 +214,13 @@ latch behind the StrongARM of the load comparator in the xhi stage tips from q 1
 0.80 V while the reset of the t_d ramp carries it through the detector's trip. The old design and the
 new clock generator with a sink of 64 both run past that instant; whether the latch really tips there
 or ngspice steps across its edge is not settled. The settle decks force no timepoints through the
-comparator, which there is a load alone. The stop is open and settle_slow has no figure at ss_cold.
+comparator, which there is a load alone.
+
+With OTA1 extracted and the 1 TOhm node shunt, settle_slow runs through at ss_cold (734.8 ns, run
+mrg_settle) and stops at ff_hot instead, at 33.34 us, 43 ns after a fall of clk (run mrg_settle2). A
+rerun of that deck that saves the clock generator shows the hold node rising through 0.71 V with the
+detector output starting to fall, while the steps had grown to 4.3 ns under the 10 ns maximum; the
+next step fails and is cut to 1e-20 s without recovering. It is the same event as the earlier stop of
+one offset sample at 13.95 us, where the hold crossed the old detector's trip. The hold detector's
+trip has no forced timepoints in the block benches, and settle_slow stays listed with no figure at
+ff_hot.
