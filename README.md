@@ -43,7 +43,7 @@ every row in one `signoff run`.
 | settle_slow | <= 1200 ns | 734.8 ns (514.9 at tt); ff_hot stopped | ss_cold | transistors, caps1 and OTA1 extracted | mrg_settle, mrg_settle2 | unmet: no figure at ff_hot |
 | noise_fast | <= 10 uVrms | 8.13 uVrms at tt; 9.37 at ff_hot with OTA1 from its schematic | tt, ff_hot | schematic estimate | mrg_noise, noise_rsh | met |
 | noise_slow | <= 10 uVrms | 8.42 uVrms at tt; 9.46 at ff_hot with OTA1 from its schematic | tt, ff_hot | schematic estimate | mrg_noise, noise_rsh | met |
-| offset | +-1 mV, 3 sigma | 0.09 to 0.35 mV on 5 samples, mean + 3 sigma 0.57 mV (the row runs 30) | tt | transistors, caps1 and OTA1 extracted | off30m | met on 5 samples |
+| offset | +-1 mV, 3 sigma | 0.09 to 0.82 mV on 30 samples, mean + 3 sigma 0.65 mV | tt | transistors, caps1 and OTA1 extracted | CI run of 9b01f05 | met |
 | power | <= 150 uW | not measured | tt | transistors | | whole-modulator run over its limit; block currents give about 140 to 144 uW |
 | stab_fast, stab_slow | >= 50 deg | 81.2 deg, 57.5 deg | ff_hot | transistors, OTA1 extracted | mrg_stab | met |
 | startup | <= 20 us | 0.39 us | ss_cold | transistors | earlier CI run | met |
