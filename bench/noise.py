@@ -38,7 +38,7 @@ vck vdd ib_clk 0
 * read the common-mode gain of a follower
 vota n inn dc 0 ac 0
 xota vdd 0 vcm inn o ib_ota1 ota1
-xugr vdd 0 o n s x p vlo pz pr prb pi pib ib_drv1 ugr sink=80
+xugr vdd 0 o n s x p vlo pz pr prb pi pib ib_drv1 ugr sink={sink}
 xcaps top s o x p x s n caps1
 xload o vlo 0 0 0 0 0 0 0 0 caps2
 
@@ -166,6 +166,32 @@ def local_loads(path):
         if ".subckt loads1 " not in handle.read():
             raise OSError(f"no loads1 in {path}")
     return f".include {path}\nxloads1 top s n x o p loads1"
+
+
+def integrator1_sink(text):
+    """The sink ratio that integrator 1 gives its ugr instance, read from its subcircuit."""
+    inside = False
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "integrator1"
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x") and "ugr" in [w.lower() for w in words]:
+            values = [w.split("=", 1)[1] for w in words if w.lower().startswith("sink=")]
+            if len(values) != 1:
+                raise NoiseError(f"integrator1's ugr instance has no single sink: {line.strip()}")
+            try:
+                found.append(int(values[0]))
+            except ValueError:
+                raise NoiseError(f"integrator1's ugr sink is not a whole number: {values[0]}")
+    if len(found) != 1:
+        raise NoiseError(f"{len(found)} ugr instances with a sink in integrator1, not one")
+    return found[0]
 
 
 def cpu_seconds(text):
@@ -341,9 +367,13 @@ def main():
 
     cpu = 0.0
     try:
+        # integrator 1 is a level of instances, not a cell of the netlist: its file is read as the
+        # modulator decks include it
+        with open(os.path.join(os.getcwd(), "circuit", "integrator1.spice")) as handle:
+            sink = integrator1_sink(handle.read())
         for mode, (sample_rate, slow) in MODES.items():
             common = COMMON.format(header=header, netlist=netlist, vdd=vdd, slowlevel=slow * vdd,
-                                   loads=loads)
+                                   loads=loads, sink=sink)
             spectra = {}
             printed = {}
 
@@ -385,7 +415,7 @@ def main():
             print(f"vn_{mode}_uv = {1e6 * math.sqrt(terms['total']):.4f}")
             cpu += sum(cpu_seconds(text) for text in printed.values())
         print(f"analysis_s = {cpu:.2f}")
-    except NoiseError as error:
+    except (NoiseError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     return 0

@@ -176,3 +176,28 @@ def test_printed_figure_must_appear_once_as_a_number():
         noise.figure("top_v2 = nan\n", "top_v2")
     with pytest.raises(noise.NoiseError):
         noise.figure("top_v2 = \n", "top_v2")
+
+
+# the sink ratio of integrator 1's lift driver, read from its subcircuit
+INTEGRATOR1 = """.subckt integrator2 vdd vss o
+xugr vdd vss o n s x p vlo z2 u2 u2b r2 r2b ib_drv ugr sink=64
+.ends integrator2
+.subckt integrator1 vdd vss o
+xota vdd vss vcm n o ib_ota ota1
+xugr vdd vss o n s x p vlo z1 u1 u1b r1 r1b ib_drv ugr sink=80
+.ends integrator1
+"""
+
+
+def test_sink_read_from_integrator1_only():
+    assert noise.integrator1_sink(INTEGRATOR1) == 80
+    assert noise.integrator1_sink(INTEGRATOR1.replace("sink=80", "sink=40")) == 40
+
+
+def test_sink_missing_or_garbled_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.integrator1_sink(INTEGRATOR1.replace(" sink=80", ""))
+    with pytest.raises(noise.NoiseError):
+        noise.integrator1_sink(INTEGRATOR1.replace("sink=80", "sink=eighty"))
+    with pytest.raises(noise.NoiseError):
+        noise.integrator1_sink(INTEGRATOR1.replace(".subckt integrator1", ".subckt integratorX"))
