@@ -135,8 +135,10 @@ Review of the first whole-modulator build
        vin 0.95 V, bit 0).
      - blocks
      - Not fixed. With the present phases and P1 falling at 80 ib_drv, S1 falls to -20.6 mV in fast
-       mode in that case at ff_hot (settle bench, OTA1 from its schematic), against 0.8 mV at 64 ib_drv.
-       A later reference, a smaller lift or a higher vlo were not tried.
+       mode in that case at ff_hot (settle bench, OTA1 from its schematic; -25.4 mV with OTA1
+       extracted), against 0.8 mV at 64 ib_drv. Traced: the join of X1 kicks S1 up and sends O1 to
+       its floor within 3 ns, and the reference switch closes 3 ns after S_R1 (doc/failures.rst). A
+       later reference, a smaller lift or a higher vlo were not tried.
      - settle bench (s1_step_min_mv), listed under the sumnode rows
    * - 16
      - Noise read 14.1 uVrms at tt against 10.

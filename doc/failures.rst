@@ -84,7 +84,159 @@ dc at tt (-0.5 and 0 FS) and at ff_hot (-0.5 FS) ran 168 cycles with every decis
 input, at 33 to 36 CPU-minutes a run, but tt at +0.5 FS still stopped at 108.6 us. At the default
 chgtol the same decks with the new clock generator stop at the p3 edges (ss_cold, 67.5 us, on the top
 plate of C_S1). The cause is not removed, and the rows that need the whole modulator are listed in
-signoff/pending.
+signoff/pending. The stops are traced, and the cost of a run measured, in the next entry.
+
+Stops and cost of the whole-modulator runs, traced
+--------------------------------------------------
+All runs below are dc in fast mode, 168 cycles, method=gear, reltol 1e-3, tmax 10 ns, schematic
+cells with caps1 extracted, on a shared host (4 to 12 other simulations running). The CPU figure is
+ngspice's own 'Transient analysis time' (rusage trantime), which on this host runs at wall-clock
+rate and reads 5 to 70 % above the process's user time under that load; both runs of a deck (the
+probe past the clear and the main run) are in it. Folders are under build/exp of the working copy
+that ran them and are not committed.
+
+*Where the default-chgtol runs stop.* Every stop was traced to the last accepted point before it
+(decks rerun by hand with ``save all``; the stops repeat to the last digit, so the trajectory is
+deterministic and independent of what is saved):
+
+- tt, +0.5 FS, 59.202 us (``nochg_dc_tt_0.5``): 538 ns after clk rose, after a 5 ns step, the next
+  step crossed u1 falling (S_U1 opening, the hold-delay chain hold, hs, e).
+- ff_hot, -0.5 FS, 59.206 us (``nochg_dc_ff_hot_-0.5``): 541 ns, after a 1.3 ns step, across r1
+  rising (S_R1 closing).
+- ss_cold, +0.5 FS, 58.679 us (``f1_dc_ss_cold_0.5``, ``cost/G_ss_cold``): 14.5 ns after clk rose,
+  after steps of 0.5 to 1.4 ns, across nc1 falling, which opens the bit register (lat) and moves r2
+  and qdr; main's ss_cold stop at 67.5 us sat at the same edge (14.8 ns after clk rose).
+- tt, +0.5 FS, 108.625 us (``f1_dc_tt_0.5``, ``cost/G_tt``): 156.6 ns, 17 ns after t_d, across qss,
+  qdr and r2 rising together while C_D2's plate (qd) left ground; steps had shrunk to 245 ps. Main's
+  chgtol 1e-16 deck stopped at 108.6 us at the same input, in the same cycle.
+- tt, +0.5 FS, 142.658 us (``cost/R1``, the first deck paused at 59.15 us, which moved it past 59.2
+  us): 9.2 ns after clk rose, across lat rising with o2 - vth at -2 mV.
+- With only the comparator grid (no probe, no other forced points; ``h_dc_*``): ss_cold stopped at
+  35.794 us on smp falling and ff_hot at 27.506 us on the t_d detector, the two edges whose forced
+  points had been removed.
+
+No node leaves its range before any of these stops: the last accepted point is ordinary. The failure
+is inside the Newton iteration of the step that crosses the edge: with ``set ngdebug`` ngspice
+reports every node NaN ('node vrefp is nan', vrefp being the first free node), and every r3_cmc
+resistor in the circuit warns that its voltage is past vmax, so the whole iterate has blown up, not
+one node. ngspice's OSDI load takes its operating point from the previous iterate (prev_solve is
+CKTrhsOld) and has no predictor for the retry, so after the first bad iterate every retry at an
+eighth of the step starts from garbage and the step runs down to 1e-20 s. The PSP and r3_cmc models
+themselves stay finite at +-1e6 V in dc and in a transient (a lone device driven there), so the
+overflow comes from the solve of the whole circuit over a long step across a sharp edge, not from
+one device. Ruled out on the same decks: itl4=100 (same stops to the last digit: the step does not
+fail by running out of iterations), gmin=1e-9 (no effect on OSDI devices: bit-identical run),
+rshunt=1e9 (earlier stop), KLU (a stressed window with tmax 50 ns survived at tt but stopped at
+ss_cold and with tmax 100 ns: it moves the stop, it does not remove it), vntol 1e-5, maxord 3 and 4
+(no change). In the converged solutions some floating nodes do sit outside the rails: the clock
+generator's mk (ramp reset stack, -0.10 to -0.18 V), the comparator's SR-latch NAND node xs1.m
+(-0.23 V at ss_cold), the NOR stack nodes of the clock generator (up to vdd + 0.18 V) and the lift
+driver's pb and latch l2 in both ugr cells (up to vdd + 0.17 V). They are charge left on stack nodes
+by gate coupling; none of them moved before a stop.
+
+*What a cycle costs.* Ten cycles after the clear (15 to 25 us, tt, +0.5 FS; ``cost/V*``, ``T*``,
+``E*``, ``B``): the load of the ~420 PSP devices is 90 % of the time, so the cost is the Newton
+iterations, 2.7 to 3.4 ms each. A cycle takes 3210 iterations at the default chgtol with no forced
+point, 3350 with the grid, t_d and smp clusters, 4800 at chgtol 1e-15 and 6360 to 6760 at chgtol
+1e-16. The forced points cost 4 %; chgtol 1e-16 doubles the run. The clock generator run alone (with
+its bias block, ``cost/CG``) takes 2640 iterations a cycle, 450 accepted points of which 43 % are
+the ramps of the twelve MIM-loaded gap cells: on its own it needs 13 CPU-minutes for 168 cycles.
+Looser step control is cheaper but wrong: trtol 20 and chgtol 1e-13 cut a cycle to 2010 iterations
+and gave 5 of 12 and 9 of 13 decisions against o2 - vth (up to 185 mV); trap with the grid cut it to
+2380 but crossed lat, r1 and smp in steps of 5 to 10 ns, and with trtol 14 still tipped one
+decision; tmax 50 ns (gear or trap) and 100 ns stopped within 10 cycles and tipped decisions. A
+larger tmax saves nothing: between the edges a cycle spends about 100 iterations at 10 ns.
+
+*Whole runs.*
+
+.. list-table::
+   :header-rows: 1
+
+   * - folder
+     - setting
+     - end
+     - CPU (trantime / user)
+   * - ``nochg_dc_tt_0.5``
+     - default chgtol; grid, t_d and smp points
+     - stop 59.202 us (u1)
+     - 887 s / 590 s
+   * - ``nochg_dc_ff_hot_-0.5``
+     - same
+     - stop 59.206 us (r1)
+     - 906 s / 616 s
+   * - ``nochg_dc_ss_cold_0.5``
+     - same
+     - 168 cycles, 166 decisions agreeing, -0.385 % FS, 616 k iterations
+     - 1944 s / 1838 s
+   * - ``f1_dc_tt_0.5``
+     - default chgtol; plus points at u1 fall, r1 rise, ref rise, z1 and u1 rise
+     - stop 108.625 us (qss, qdr, r2)
+     - 2394 s / 1405 s
+   * - ``f1_dc_ss_cold_0.5``
+     - same
+     - stop 58.679 us (nc1, lat)
+     - 1298 s / 827 s
+   * - ``f1_dc_ff_hot_0.5``
+     - same
+     - 168 cycles, 172 decisions agreeing, -0.048 % FS, 611 k iterations
+     - 2064 s / 2101 s
+   * - ``f1i_dc_ss_cold_0.5``, ``cost/I_*``
+     - the f1 and nochg decks with itl4=100
+     - the same stops to the last digit
+     -
+   * - ``h_dc_ss_cold_0.5``, ``h_dc_ff_hot_0.5``
+     - default chgtol; the grid alone, no probe run
+     - stop 35.794 us (smp), 27.506 us (t_d)
+     - 817 s, 613 s
+   * - ``f2_dc_tt_0.5``
+     - default chgtol; forced points at the grid, t_d, smp and all 22 phase edges (committed)
+     - 168 cycles, 169 decisions agreeing, -0.144 % FS, 707 k iterations
+     - 2618 s / 2628 s
+   * - ``f2_dc_tt_-0.5``
+     - same
+     - 168 cycles, 169 decisions agreeing, 0.000 % FS, 693 k iterations
+     - 2521 s / 2526 s
+   * - ``f2_dc_ss_cold_0.5``
+     - same
+     - 168 cycles, 166 decisions agreeing, +0.048 % FS, 698 k iterations
+     - 2549 s / 2555 s
+   * - ``f2_dc_ff_hot_0.5``
+     - same
+     - 168 cycles, 172 decisions agreeing, -0.144 % FS, 726 k iterations
+     - 2703 s / 2722 s
+
+The committed decks at tt, +0.5 FS (``build/exp/exp15`` at chgtol 1e-15, ``exp16`` at 1e-16) were
+killed at their 40-minute limit (1834 s user), so the 33 to 36 CPU-minutes recorded above belong to
+an earlier circuit; at today's 6400 to 6800 iterations a cycle a chgtol 1e-16 run needs about an
+hour.
+
+*Where that leaves the 12-minute bench.* Not met, and not reachable by step control at reltol 1e-3
+with this clock generator: the setting that finished costs about 700 k iterations a run (3300 to
+3900 a cycle), 30 to 45 CPU-minutes, and most of them go to the clock generator's own edges. Getting
+under 12 minutes needs either far fewer timepoints in the clock generator (fewer gap cells, or gaps
+that are not MIM-loaded inverter ramps) or a longer bench limit and fewer whole-modulator runs in
+CI. Decks at the default chgtol with forced timepoints around the comparator decision, the t_d
+detector, both smp edges and every edge of the clock generator's phases, each placed from its delay
+measured in the probe run, were run: each stop above sat on an edge that had no forced points, and
+none recurred on an edge that had them; with all 22 phase edges covered the four f2 runs reached their
+end with every decision agreeing. They cost about 700 k iterations, half what chgtol 1e-16 would take
+and 15 % more than f1 (611 k at ff_hot): 42 to 45 minutes of trantime on the host at a load of 12,
+some 32 minutes at the 2.7 ms an iteration of a quiet host. Those decks are not in the product: they
+set chgtol in the deck, where the solver options belong to the configuration, and they would still
+run past the bench's limit. Four runs are no proof that the stops are gone: an edge that the
+probe does not list (a bit-dependent edge of dac2 or the sampler, or one that moves with the
+corner) can still take a long step. The power bench, which runs 32 cycles after the clear, on those decks reached its end at tt
+at 131.6 uW in 666 s of trantime, 876 s on the clock with its probe run (``f2_power_tt``).
+sumnode_fast at tt also reached its end (1160 s of trantime, ``f2_sumnode_fast_tt``) and misses its
+row: N2 falls to 35.4 mV, O2 to -74 mV and O1 to -25 mV, a finding for the integrators, not the
+simulator.
+
+Tried on the sampler and set aside: gating xgv by smp and discharging g by nor(smp, boost)
+precharges g before the boost, which raised bb's lowest point to -57 mV at tt (-82 before) and -44
+mV at ff_hot (-79), kept vin above ground (+119 mV at tt, -16 before) and left the offset of the two
+samples at 0.12 and 0.28 mV (``off_m1_tt``), but bb still fell to -79 mV at ss_cold (``smp_m1_*``),
+and none of the stops sat on a sampler edge, so the sampler is unchanged (circuit kept in
+``build/exp/sampler.spice.m1``).
 
 Comparator decisions tipped by the step
 ---------------------------------------
@@ -224,3 +376,16 @@ next step fails and is cut to 1e-20 s without recovering. It is the same event a
 one offset sample at 13.95 us, where the hold crossed the old detector's trip. The hold detector's
 trip has no forced timepoints in the block benches, and settle_slow stays listed with no figure at
 ff_hot.
+
+S1 below ground at the X1 join, ff_hot
+--------------------------------------
+In the settle bench's step from lifted y1 at ff_hot (integrator1 configuration, caps1 and OTA1
+extracted) S1 falls to -25.4 mV. A rerun of that deck with the phases saved shows the order of events
+at the start of p2: S_R1 closes with X1 lifted 0.27 V above S1 (0.54 against 0.27 V), the charge it
+shares kicks S1 up by 38 mV, and OTA1 answers by taking O1 from 0.27 V to its floor (-0.06 V) within
+3 ns, while P1 starts its fall at 80 ib_drv. The reference switch closes 3 ns after S_R1 and steps the
+top plate of C_S1 from 0.95 to 0.21 V with O1 still on its floor, so nothing holds S1, which reaches
+-20 mV 14 ns after the join; O1 leaves its floor only some 15 ns after the join. The reference step
+and the join should not meet: either the reference waits until O1 has left its floor, or the join
+kicks less (a smaller lift, or P1 falling before S_R1 closes). Not fixed yet; it is fault 15 of the
+review.
