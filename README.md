@@ -50,13 +50,20 @@ every row in one `signoff run`.
 | sndr_fast, sndr_slow, agree | | | | model | | model not built |
 | dec_* | | | | logic | | decimator not built |
 
-Whole-modulator runs need chgtol 1e-16 and forced timepoints through every regenerative edge, and
-then take 33 to 36 CPU-minutes for 168 cycles (the budget is 10). On the phases before the present
-clock generator they read -0.096 % FS (tt, -0.5 FS), -0.144 % FS (tt, 0) and -0.192 % FS (ff_hot,
--0.5 FS), with every one of 169 to 172 comparator decisions agreeing with the sign of o2 - vth, while
-tt at +0.5 FS stopped at 108.6 us. At the default chgtol the runs stop on the top plate of C_S1 at a
-p3 or p1 edge (ss_cold at 67.5 us, ff_hot at 76.3 us). Because CI cannot afford 26 runs of that length,
-each whole-modulator bench is limited to 12 minutes and its rows stay in `signoff/pending`.
+Whole-modulator runs are over their limit. At the configuration's chgtol of 1e-16 a cycle takes 6400
+to 6800 Newton iterations, about an hour for the 168 cycles of a dc run (the budget is 10 CPU-minutes),
+and at +0.5 FS at tt a run still stopped at 108.6 us. At the default chgtol the runs stop on a long
+step across a clock-generator phase edge; with forced timepoints on all 22 phase edges, four dc runs
+on decks that set chgtol themselves (not committed) reached their end with every decision agreeing
+(tt +0.5 FS -0.144 % FS, tt -0.5 FS 0.000 %, ss_cold +0.5 FS +0.048 %, ff_hot +0.5 FS -0.144 %) at
+30 to 45 CPU-minutes each, most of it spent on the clock generator's own edges. The traces, the
+costs and what was tried are in `doc/failures.rst`. Each whole-modulator bench is limited to 12
+minutes and its rows stay in `signoff/pending`.
+
+The offset bench runs once per sample: it stops where clear falls, gives bit the parity that makes
+the first cycle integrate against vrefn, and ends half a cycle past its last sample, which takes
+about 8 minutes a sample on a loaded host (run off3: samples 1 and 2 read 0.345 and 0.116 mV, against
+0.354 and 0.119 mV on the earlier two-run bench in the CI run of 9b01f05).
 
 The clock generator and sampler benches have no locked row, so `signoff run` skips them; `make blocks`
 runs them at the three corners. The clock generator makes no order or clear error, and holds S_U1 47
