@@ -106,9 +106,10 @@ Review of the first whole-modulator build
        through the comparator decision, the t_d detector and both smp edges, and chgtol is 1e-16. dc at
        tt (-0.5, 0 FS) and ff_hot (-0.5 FS) then ran 168 cycles, but tt at +0.5 FS still stopped at
        108.6 us, and at the default chgtol ss_cold stops at 67.5 us on the top plate of C_S1. The
-       block benches meet the same kind of stop where the hold detector of the clock generator trips
-       after a long step (settle_slow at ff_hot).
-     - open, listed in signoff/pending (dc, func_wide, func_slow, sumnode rows, power, settle_slow)
+       settle benches met the same kind of stop where the hold detector of the clock generator trips
+       and opens S_U1 after a long step (settle_slow at ff_hot). Timepoints 2 ns apart through the trip
+       let them run to their end at every corner.
+     - open, listed in signoff/pending (dc, func_wide, func_slow, sumnode rows, power)
    * - 12
      - The CPU budget of 5 minutes a run assumed default step control.
      - blocks

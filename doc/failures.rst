@@ -224,3 +224,24 @@ next step fails and is cut to 1e-20 s without recovering. It is the same event a
 one offset sample at 13.95 us, where the hold crossed the old detector's trip. The hold detector's
 trip has no forced timepoints in the block benches, and settle_slow stays listed with no figure at
 ff_hot.
+
+settle_slow stopped at the trip of the hold detector
+----------------------------------------------------
+A rerun of the ff_hot deck of mrg_settle2 with every node saved (run hold_probe) stops at the same
+33.3403 us. The clock generator is quiet through the first 40 ns of p2, so in every cycle after clear
+the steps grew to 3.9 to 4.4 ns before the hold node reached the detector's trip. The last accepted
+step, 4.29 ns, ended 43.4 ns after clk fell, with hold at 0.709 V and the detector output hs at
+1.15 V. The next step would have spanned the fall of hs, the rise of e and the fall of u1 that opens
+S_U1, which in the cycle before took 43 to 48.5 ns with steps down to 30 ps. While clear was high, u1
+is held and e drives only the gap chain, and the same trip was crossed in 10 ns steps without a stop.
+So the failing step is the one that would also open S_U1. The trip comes 47 to 60 ns after clk falls
+over tt, ss_cold and ff_hot (41.6 ns at the crossings), and the bench has no edge near it that would
+shorten the step.
+
+bench/settle.inc now forces timepoints 2 ns apart from 34 to 72 ns after every fall of clk, using one
+PWL source repeated every period. No step from 36 ns to the rise of e is then longer than 1.01 to
+1.05 ns in any cycle at ff_hot (run hold_grid_probe). The clock generator is unchanged. settle_slow
+reaches its end at every corner: 734.6 ns at ss_cold, 515.2 at tt and 401.8 at ff_hot. settle_fast
+reads 280.8, 214.1 and 213.8 ns (run grid1). Each figure is within 0.4 ns of the earlier runs at the
+same corner. The ff_hot run of settle_slow took 10 CPU-minutes. In slow mode at ff_hot, the first p2
+after the step from lifted y1 takes S1 to 15.3 mV (listed with the sumnode rows).

@@ -39,8 +39,8 @@ every row in one `signoff run`.
 | sumnode_fast, sumnode_slow | >= 50 mV | not measured | | transistors | | whole-modulator run over its 12-minute limit |
 | dc | +-2 % FS | not measured since the phase changes | | transistors | | over its 12-minute limit; see below |
 | func_wide, func_slow | +-2 % FS | not measured | | transistors | | over its 12-minute limit |
-| settle_fast | <= 300 ns | 280.8 ns (214.0 at tt, 213.5 at ff_hot) | ss_cold | transistors, caps1 and OTA1 extracted | mrg_settle, mrg_settle2 | met |
-| settle_slow | <= 1200 ns | 734.8 ns (514.9 at tt); ff_hot stopped | ss_cold | transistors, caps1 and OTA1 extracted | mrg_settle, mrg_settle2 | unmet: no figure at ff_hot |
+| settle_fast | <= 300 ns | 280.8 ns (214.1 at tt, 213.8 at ff_hot) | ss_cold | transistors, caps1 and OTA1 extracted | grid1 | met |
+| settle_slow | <= 1200 ns | 734.6 ns (515.2 at tt, 401.8 at ff_hot) | ss_cold | transistors, caps1 and OTA1 extracted | grid1 | met |
 | noise_fast | <= 10 uVrms | 8.13 uVrms at tt; 9.37 at ff_hot with OTA1 from its schematic | tt, ff_hot | schematic estimate | mrg_noise, noise_rsh | met |
 | noise_slow | <= 10 uVrms | 8.42 uVrms at tt; 9.46 at ff_hot with OTA1 from its schematic | tt, ff_hot | schematic estimate | mrg_noise, noise_rsh | met |
 | offset | +-1 mV, 3 sigma | 0.09 to 0.82 mV on 30 samples, mean + 3 sigma 0.65 mV | tt | transistors, caps1 and OTA1 extracted | CI run of 9b01f05 | met |
