@@ -13,21 +13,22 @@ vin vin_src 0 0.6
 
 * bit alternates every cycle and changes early in p3, 10 ns after clk rises, after ref has fallen.
 * The first cycle after clear must integrate against vrefn, so that y1 rises first and stays off
-* OTA1's floor whichever edge mismatch releases clear at: bit is held high through clear, and the
-* run stops where clear falls and hands bit to the source whose high half ends 10 ns after that edge
+* OTA1's floor whichever edge mismatch releases clear at: bit is held high through clear, a latch
+* tracks source a until clear falls, and bit then follows whichever source falls 10 ns after that
+* edge (bench logic only)
 .param tbit={tclk0+10n}
-vbit_h bit_h 0 {vdd}
-vbitb_h bitb_h 0 0
 vbit_a bit_a 0 pulse(0 {vdd} {tbit} 1n 1n {tc-1n} {2*tc})
-vbitb_a bitb_a 0 pulse({vdd} 0 {tbit} 1n 1n {tc-1n} {2*tc})
 vbit_b bit_b 0 pulse({vdd} 0 {tbit} 1n 1n {tc-1n} {2*tc})
-vbitb_b bitb_b 0 pulse(0 {vdd} {tbit} 1n 1n {tc-1n} {2*tc})
-rsel_h bit_h bit_src 1m
-rselb_h bitb_h bitb_src 1m
-rsel_a bit_a bit_src 1e12
-rselb_a bitb_a bitb_src 1e12
-rsel_b bit_b bit_src 1e12
-rselb_b bitb_b bitb_src 1e12
+sparity held bit_a xs.clear 0 track
+.model track sw(vt={vdd/2} vh=0 ron=1k roff=1e12)
+cheld held 0 1p
+bbit bit_src 0 v = v(xs.clear) > {vdd/2} ? {vdd} : (v(held) > {vdd/2} ? v(bit_a) : v(bit_b))
+bbitb bitb_src 0 v = {vdd} - v(bit_src)
+
+* forced timepoints 2 ns apart through the trip of the clock generator's hold detector after every
+* fall of clk, as in the settle benches
+vgrid grid 0 pwl(0 0 34n 0 36n 1 38n 0 40n 1 42n 0 44n 1 46n 0 48n 1 50n 0 52n 1 54n 0 56n 1 58n 0 60n 1 62n 0 64n 1 66n 0 68n 1 70n 0 72n 1 {tc} 0) td={tclk0+tc/2} r=0
+rgrid grid 0 1meg
 
 xs vdd clk_src slow_src vin_src bit_src bitb_src o1 o2 stage
 
@@ -41,58 +42,31 @@ xs vdd clk_src slow_src vin_src bit_src bitb_src o1 o2 stage
 .control
 set num_threads=1
 save v(o1) v(vdd) v(xs.clear) v(bit_src)
-
-* stop past the supply ramp, at the rise of clear and at its fall
-stop when time > 2u
 tran 0.25n $&tstop 0 5n
-delete all
-let vh = 0.5*v(vdd)[length(time) - 1]
-stop when v(xs.clear) > $&vh
-resume
-delete all
-stop when v(xs.clear) < $&vh
-resume
-delete all
-
-* bit of the right parity, then run to half a cycle past the last sample
-let c0 = time[length(time) - 1]
-let t_stop = tstop
-let handed = 0
-if c0 < tstop - 1n
-  let t0 = tclk0 + tc*floor((c0 - tclk0)/tc + 0.5)
-  if c0 < t0 + 9n
-    let handed = 1
-  end
-  alter rsel_h 1e12
-  alter rselb_h 1e12
-  if floor((t0 - tclk0)/tc + 0.5) - 2*floor((t0 - tclk0)/(2*tc) + 0.25) = 0
-    alter rsel_b 1m
-    alter rselb_b 1m
-  else
-    alter rsel_a 1m
-    alter rselb_a 1m
-  end
-  let t_stop = t0 + (cycles + 0.5)*tc
-  if t_stop < tstop
-    stop when time > $&t_stop
-  end
-  resume
-  delete all
-end
 
 * the run reached its end and the stage left clear at a rising edge of clk in time
 let ok = 1
-let t_last = time[length(time) - 1]
+let t_end = -1
+let tk = tstop - 1n
+meas tran t_end find time at=$&tk
 meas tran vsup find v(vdd) at=2u
 let vh = 0.5*vsup
 let c1 = -1
 meas tran c1 when v(xs.clear)=$&vh fall=1 from=2u
-if (t_last < t_stop - 1n) | (c1 < 0) | (handed = 0)
+if (t_end < 0) | (c1 < 0)
   let ok = 0
   let c1 = tclk0
 end
 let t1 = tclk0 + tc*floor((c1 - tclk0)/tc + 0.5)
-if (abs(c1 - t1) > 10n) | (t1 + cycles*tc > t_last)
+if (abs(c1 - t1) > 10n) | (t1 + cycles*tc > tstop)
+  let ok = 0
+end
+
+* the first cycle after clear integrated against vrefn
+let tk = t1 + 0.75*tc
+let b1 = -1
+meas tran b1 find v(bit_src) at=$&tk
+if (b1 < -0.5) | (b1 > vh)
   let ok = 0
 end
 
@@ -144,7 +118,7 @@ if ok = 1
   echo gain = $&gain
   echo vos_mv = $&vos_mv
 else
-  echo error: the run stopped early, clear fell off a clock edge or too late to hand bit over, or o1 was not measured in every cycle
+  echo error: the run stopped early, clear fell off a clock edge, the first cycle took bit 1, or o1 was not measured in every cycle
 end
 .endc
 .end

@@ -410,3 +410,15 @@ top plate of C_S1 from 0.95 to 0.21 V with O1 still on its floor, so nothing hol
 and the join should not meet: either the reference waits until O1 has left its floor, or the join
 kicks less (a smaller lift, or P1 falling before S_R1 closes). Not fixed yet; it is fault 15 of the
 review.
+
+Ending the block benches early with stop and resume
+---------------------------------------------------
+The settle and offset benches run to the latest release of clear over the corners plus their cycles,
+which is up to a third longer than a run needs at tt and ff_hot. Ending them where their last cycle
+ends, with ngspice's ``stop when`` and ``resume``, kept settle_fast at all three corners but broke
+settle_slow: at ff_hot it stopped with 'timestep too small' at 16.08 us (xhi.xclk.d0), and at ss_cold
+it failed its own checks, where the uninterrupted decks had run through (run st2 against grid1). A
+resumed transient does not retrace the uninterrupted one, and these decks are too close to their
+stops to accept that, so every bench runs uninterrupted to its fixed end. The offset bench no longer
+needs a first run to find the edge at which clear falls: bench logic hands bit its parity at that
+edge.

@@ -44,7 +44,7 @@ every row in one `signoff run`.
 | noise_fast | <= 10 uVrms | 8.13 uVrms at tt; 9.37 at ff_hot with OTA1 from its schematic | tt, ff_hot | schematic estimate | mrg_noise, noise_rsh | met |
 | noise_slow | <= 10 uVrms | 8.42 uVrms at tt; 9.46 at ff_hot with OTA1 from its schematic | tt, ff_hot | schematic estimate | mrg_noise, noise_rsh | met |
 | offset | +-1 mV, 3 sigma | 0.09 to 0.82 mV on 30 samples, mean + 3 sigma 0.65 mV | tt | transistors, caps1 and OTA1 extracted | CI run of 9b01f05 | met |
-| power | <= 150 uW | not measured | tt | transistors | | whole-modulator run over its limit; block currents give about 140 to 144 uW |
+| power | <= 150 uW | not measured on the committed bench; 131.6 uW on a deck with forced timepoints on every phase edge | tt | transistors, caps1 extracted | f2_power_tt | whole-modulator run over its limit |
 | stab_fast, stab_slow | >= 50 deg | 81.2 deg, 57.5 deg | ff_hot | transistors, OTA1 extracted | mrg_stab | met |
 | startup | <= 20 us | 0.39 us | ss_cold | transistors | earlier CI run | met |
 | sndr_fast, sndr_slow, agree | | | | model | | model not built |
@@ -60,10 +60,9 @@ on decks that set chgtol themselves (not committed) reached their end with every
 costs and what was tried are in `doc/failures.rst`. Each whole-modulator bench is limited to 12
 minutes and its rows stay in `signoff/pending`.
 
-The offset bench runs once per sample: it stops where clear falls, gives bit the parity that makes
-the first cycle integrate against vrefn, and ends half a cycle past its last sample, which takes
-about 8 minutes a sample on a loaded host (run off3: samples 1 and 2 read 0.345 and 0.116 mV, against
-0.354 and 0.119 mV on the earlier two-run bench in the CI run of 9b01f05).
+The offset bench runs once per sample, where it ran twice: bench logic holds bit high through the
+clear and, from the edge at which clear falls, gives it the parity that makes the first cycle
+integrate against vrefn, so no first run is needed to find that edge.
 
 The clock generator and sampler benches have no locked row, so `signoff run` skips them; `make blocks`
 runs them at the three corners. The clock generator makes no order or clear error, and holds S_U1 47
