@@ -20,8 +20,7 @@ layout:
 blocks:
 	signoff sim signoff/bastrel.toml clockgen sampler --corner tt,ss_cold,ff_hot --out build/blocks
 	$(PYTHON) bench/expect.py build/blocks/spec/clockgen "order_errors<=0" "clear_errors<=0"
-	@echo "listed miss (signoff/pending: sampler), printed and not gating:"
-	-$(PYTHON) bench/expect.py build/blocks/spec/sampler "vmin_mv>=-50"
+	$(PYTHON) bench/expect.py build/blocks/spec/sampler "vmin_mv>=-50"
 
 signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

@@ -69,7 +69,7 @@ xlo vdd vrefp vrefn smp ref vcm channel level=0.2 bitlevel=1
 
 .control
 set num_threads=1
-set inner = ( g bt bb pg gd dis smpl smplb bz bzm boost boostb bsm gp na np gn gnb nn pn )
+set inner = ( g bt bb pg pgm gd gl dis dism disb smpl smplb smpb bz bzm boost bsp boostb gp na np gn gnb nn nl pn )
 set nodes = ( smp xhi.top xlo.top )
 foreach node $inner
   set nodes = ( $nodes xhi.xs.$node xlo.xs.$node )

@@ -7,22 +7,44 @@ xclt smplb vss cap_cmim w=4u l=4u
 xlt2n smpl smplb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xlt2p smpl smplb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* break before make on the bottom plate bb
-* bz = nor(smp, smpl) releases bb as smp rises and grounds it only after the boost has stopped;
-* boost = and(smp, smpl) joins bb to vin only after that, so that vin never sees vss through bb
-xbzp1 bzm smp vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* order at the rise of smp: dis falls, so that the gate discharge is off; pg then joins bt to g
+* while bz still holds bb at vss, so that the charge of g comes from vss and not through vin; smpl
+* drops bz, and boost joins bb to vin only once bz is low (xbbn first, xbbp through boostb after it)
+* order at the fall of smp: pg rises and boost falls, so that bb leaves vin; dis then rises and g
+* falls; bz grounds bb after smpl and boost are both low; bb never joins vin and vss at once
+* the old order joined bt to g as bb joined vin, while xgd still pulled on g and xpre returned bt to
+* vdd: some 17 fc went out through bb before xmain conducted, and bb fell to -82 mv (tt)
+* most gates take the slow edge of smp directly; an output driven from a fast internal edge dips
+* below ground through the overlap of its own devices before it rises
+xsbn smpb smp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsbp smpb smp vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* bz = nor(smpl, boost); no pull-down from boost, which is high only with smpl, and whose fall
+* through it pulled bz to -50 mv (ss_cold)
+xbzp1 bzm boost vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xbzp2 bz smpl bzm vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xbzn1 bz smp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xbzn2 bz smpl vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xbsp1 boostb smp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xbsp2 boostb smpl vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xbsn1 boostb smpl bsm vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xbsn2 bsm smp vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xbsin boost boostb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbsip boost boostb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* gate discharge follows the boost, so that g falls only once bb has left vin
-xdsn dis boost vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdsp dis boost vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* 0.6u holds bz against the fall of boost through the overlap of xbon1 (-44 mv at ff_hot at 0.3u)
+xbzn2 bz smpl vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* boost = nor(smpb, bz), so that boost rises only once bz is low; bz switches the pmos at vdd, so
+* that its fall reaches boost through the 0.3u xbon1 alone (the 1u pmos at boost took it to -40 mv)
+xbop1 bsp bz vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbop2 boost smpb bsp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbon1 boost bz vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbon2 boost smpb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* boostb falls after boost rises; xbsp1 lifts it on the slow fall of smp before boost falls (as an
+* inverter of boost alone it dipped to -53 mv at ss_cold), and one pull-down leaves no stacked node
+* to float (a stack between smp and boost was pumped to -0.11 to -0.26 v)
+xbsp1 boostb smp vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xbsp2 boostb boost vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xbsn1 boostb boost vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* dis = nor(smp, boost): off as smp rises, on only once boost has fallen; boost switches the pmos at
+* vdd, so that its fast fall does not reach dis (-52 mv at ss_cold as an inverter of boost)
+xdsp1 dism boost vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdsp2 dis smp dism vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* 0.5u, so that dis is down well before smpl, and g has its charge from bt before bz falls
+xdsn1 dis smp vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* disb waits for dis, so that bt never meets the gate discharge on g
+xdbn disb dis vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdbp disb dis vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * input switch
 * w 3u gives some 0.2 kohm at vin 1.0 V and ss_cold, small against the 10 kohm source
@@ -30,18 +52,21 @@ xmain vin g top vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68
 
 * boost capacitor, 150 ff against some 15 ff on g for 0.9 vdd of drive; bottom plate on bb
 xcb bt bb cap_cmim w=10u l=10u
+* 37 ff on bb: between the fall of bz and the rise of boost, bb floats with bt and g, and the fall
+* of bz through xbbz took it to -74 mv (ss_cold) without this capacitor, -27 mv at most with it
+xcbb bb vss cap_cmim w=5u l=5u
 
 * precharge of bt to vdd while g is low; the well rides on bt
 xpre bt g vdd bt sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbbz bb bz vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2u, so that the 35 to 70 ua with which bt charges g leaves bb within some 25 mv of vss
+xbbz bb bz vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bt onto g while sampling
-* 1u, since the fall of pg reaches g through its overlap while g is held only by xgd
+* 1u, so that bt charges g well within the 1 ns before smpl releases bb
 xbtg g pg bt bt sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* g starts from vdd - vt, taken from the supply, so that xmain joins vin to c_s1 before the boost
-* draws its charge through bb; drawn from vin alone, it pulled vin and bb below ground
+* part of the charge of g from the supply, alongside bt, so that less of it passes through bb
 * it turns off by itself once g passes vdd - vt, and never conducts from g back into vdd
-xgv vdd boost g vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xgv vdd disb g vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * bb onto vin through a transmission gate on rail-to-rail gates, not through a switch on g: with
 * its gate on g the switch stayed on while g fell and dragged vin down with the whole boost
 xbbn bb boost vin vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -50,14 +75,22 @@ xbbp bb boostb vin vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4
 * gate of xbtg follows bb while sampling, so that it sees vdd and no more
 * no second pull-down from g: its fight with xpgh at the end of smp stopped ngspice
 * (timestep too small) every few hundred cycles under every integration method
-xpgs pg boost bb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpgh pg boost vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* pg = nand(smp, disb) onto bb: it falls only after dis, and rises on the fall of smp before dis
+* rises; smp switches the device at bb, so that pgm rises with pg at the fall and never floats low
+xpgs pg disb pgm vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpgs2 pgm smp bb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpgh pg smp vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpgh2 pg disb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * gate discharge, cascoded by a device at vdd so that no gate sees vin + vdd
 * long and weak, so that g falls over about 1 ns; a faster fall put the channel charge of xmain
 * onto vin faster than the 10 kohm source takes it back, and vin dipped below ground
 xgc g vdd gd vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xgd gd dis vss vss sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* a short switch over an always-on long device, as in the reference select: the long device that
+* switched pumped its channel charge into gd and g (-0.12 v at ss_cold once dis fell before the
+* boost); 0.3u, so that its own channel charge moves g by some 13 mv
+xgd gd dis gl vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgl gl vdd vss vss sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * reference select, gp low for vrefp and gn high for vrefn
 * the slow edges come from always-on long devices in series with short switches; a long device
@@ -71,8 +104,12 @@ xnnb1 na bit np vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 xnnl np vdd vss vss sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xnpa2 gnb ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnpb2 gnb bitb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnna2 gnb ref nn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnnb2 nn bitb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* gnb falls over some 0.55 ns through xnnl2: falling in 0.1 ns, it took gn to -66 mv (ss_cold)
+* through the overlap of xinn and xinp before the weak pull-up could answer; 0.3u, as xnnl2 sets
+* the edge
+xnna2 gnb ref nn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnnb2 nn bitb nl vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnnl2 nl vdd vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xinn gn gnb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * weak pull-up for the same slow turn-on; turn-off stays fast for the bit change in p3
 xinp gn gnb pn vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -179,8 +179,10 @@ Review of the first whole-modulator build
      - costs margin
      - Break-before-make through a transmission gate, gate precharged from vdd, slow gate edges. Lowest
        node -43 mV at tt, -41 mV at ss_cold, -36 mV at ff_hot on the clock generator of that fix; on the
-       reordered clock generator bb fell to -82 mV at tt, which is open.
-     - sampler bench (make blocks), listed in signoff/pending (sampler)
+       reordered clock generator bb fell to -82 mV at tt. g now takes its charge from the boost
+       capacitor while bb is still grounded, and bb joins vin only once its ground switch is off:
+       lowest node -32 mV at tt, -31 mV at ss_cold, -27 mV at ff_hot (doc/failures.rst).
+     - sampler bench (make blocks)
    * - 22
      - The offset bench fed OTA1 and vcm/vlo from ideal sources, and the clockgen bench was not run in
        CI.

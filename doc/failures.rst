@@ -103,6 +103,38 @@ through a transmission gate to vin on rail-to-rail gates, the gate is precharged
 over about 1 ns, and the long devices stay on. Every sampler node stays above -44 mV at tt, ss_cold
 and ff_hot (sampler bench).
 
+Sampler bottom plate below ground at the rise of smp
+----------------------------------------------------
+On the reordered clock generator the sampler bench found bb at -82 mV (tt), -77 mV (ss_cold) and
+-80 mV (ff_hot), pg at -64 to -70 mV with it, and at ss_cold gn at -66 mV and dis at -52 mV (run
+build/exp/base). bb fell at the rise of smp, in the channel at vin 0.2 V with the top plate at
+vrefp: within 0.1 ns boost joined bb to vin and pg joined bt to g while g was still near ground, xgd
+still pulled on g (dis followed boost) and xpre returned bt to vdd. Some 17 fC left bt (13 fC at
+ss_cold), and its bottom plate drew that charge through xbbn from vin, which the 10 kOhm source
+could not hold before xmain conducted: vin fell to -16 mV and bb to -82 mV behind xbbn. The
+set-aside trial precharged g from xgv on smp, but xgv reaches only vdd - vt (0.53 V at ss_cold),
+short of vin + vt, and that g turned xpre off, so that bb floated with bt when boostb fell and
+reached -79 mV there. gn and dis dipped as inverter outputs whose input fell in about 0.1 ns,
+through the overlap of their own devices.
+
+g now takes its charge from bt while bz still holds bb at vss: dis falls with smp, pg falls only
+after dis (pg = nand(smp, disb)), smpl drops bz, and boost = nor(smpb, bz) joins bb to vin only once
+bz is low, xbbn before xbbp. g is near 1 V before bb leaves vss, so xmain conducts and C_S1 holds
+vin. xbbz is 2 um wide, and 37 fF on bb takes the kick of bz while bb floats with bt (-74 mV at
+ss_cold without it). The gates that rise take the slow edge of smp where they can, no stacked node
+is left to float, the long device of the gate discharge stays on behind a short switch, and gnb
+falls over 0.55 ns through an always-on long device. The lowest node is -32.3 mV (gnb, tt), -31.0 mV
+(na, ss_cold) and -27.5 mV (gnb, ff_hot), bb stays above -27 mV and vin above 142 mV, the bottom
+plate never joins vin and vss at once, and the gate drive rises from 1058, 977 and 1117 mV to 1120,
+1033 and 1195 mV (run build/exp/smp_fix). At the crossings the lowest node is -24 to -30 mV, and
+-39 mV on gp, whose circuit is unchanged, at ss_fast_passives; ss_cold_high has no sample, as the
+clock generator never starts p1 there (run build/exp/smp_cross).
+
+The change costs nothing measurable at tt: the nominal offset reads 0.253 mV against 0.254 mV and
+the gain 0.2595 against 0.2597 (runs build/exp/off_nom_smp and build/exp/off_nom_base, the offset
+deck with the nominal models in place of the mismatch sections), and settle_fast 214.1 ns against
+214.0 ns (runs build/exp/settle_smp and build/exp/settle_base).
+
 Noise bench at a railed operating point
 ---------------------------------------
 dc paths of 1e12 to 1e18 ohm let leakage rail O1 at 32 mV in the integrate deck of the noise and

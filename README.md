@@ -61,8 +61,8 @@ each whole-modulator bench is limited to 12 minutes and its rows stay in `signof
 The clock generator and sampler benches have no locked row, so `signoff run` skips them; `make blocks`
 runs them at the three corners. The clock generator makes no order or clear error, and holds S_U1 47
 to 60 ns after S_Z1, with its smallest gap 2.8 ns at ff_hot (clockgen bench at the three corners,
-run fin_clockgen). The sampler's bottom plate falls to -82 mV (tt), and `make blocks` prints
-this as a listed miss. The layouts of caps1 and OTA1 (below) are DRC-clean, match their schematics and pass
+run fin_clockgen). No sampler node falls below -33 mV at the three corners (sampler bench, run
+smp_fix), and `make blocks` fails below -50 mV. The layouts of caps1 and OTA1 (below) are DRC-clean, match their schematics and pass
 the project's own LU.b and wide-line spacing measure (`layout/rules.py`).
 
 ![caps1 layout](doc/caps1_layout.png)
