@@ -59,3 +59,7 @@ crossings (``signoff sim bench/crossings.toml stab noise``), after slow mode was
 in the stab bench and the solver got a 1 TOhm shunt on every node (doc/failures.rst). The settle,
 offset and whole-modulator benches were not run at the crossings, and neither were the change of the
 slow pin during a conversion and an input beyond the references.
+
+The sampler on its present edge order was run at the same crossings (sampler bench, run smp_cross,
+folder not kept): its lowest node lies at -24 to -30 mV, except gp at -39 mV at ss_fast_passives,
+all within the 50 mV bound; ss_cold_high gives no figure, since p1 never starts there.
