@@ -11,19 +11,12 @@ vclk clk_src 0 pulse(0 {vdd} {tclk0} 1n 1n {tc/2-1n} {tc})
 vslow slow_src 0 0
 vin vin_src 0 0.6
 
-* bit alternates every cycle and changes early in p3, 10 ns after clk rises, after ref has fallen.
-* The first cycle after clear must integrate against vrefn, so that y1 rises first and stays off
-* OTA1's floor whichever edge mismatch releases clear at: bit is held high through clear, a latch
-* tracks source a until clear falls, and bit then follows whichever source falls 10 ns after that
-* edge (bench logic only)
+* bit alternates every cycle and changes early in p3, after ref has fallen; the first cycle after
+* clear integrates against vrefn, so that y1 rises first and stays off OTA1's floor whichever edge
+* mismatch releases clear at (a first run finds that edge and sets tbit)
 .param tbit={tclk0+10n}
-vbit_a bit_a 0 pulse(0 {vdd} {tbit} 1n 1n {tc-1n} {2*tc})
-vbit_b bit_b 0 pulse({vdd} 0 {tbit} 1n 1n {tc-1n} {2*tc})
-sparity held bit_a xs.clear 0 track
-.model track sw(vt={vdd/2} vh=0 ron=1k roff=1e12)
-cheld held 0 1p
-bbit bit_src 0 v = v(xs.clear) > {vdd/2} ? {vdd} : (v(held) > {vdd/2} ? v(bit_a) : v(bit_b))
-bbitb bitb_src 0 v = {vdd} - v(bit_src)
+vbit bit_src 0 pulse(0 {vdd} {tbit} 1n 1n {tc-1n} {2*tc})
+vbitb bitb_src 0 pulse({vdd} 0 {tbit} 1n 1n {tc-1n} {2*tc})
 
 * forced timepoints 2 ns apart through the trip of the clock generator's hold detector after every
 * fall of clk, as in the settle benches
@@ -41,6 +34,15 @@ xs vdd clk_src slow_src vin_src bit_src bitb_src o1 o2 stage
 
 .control
 set num_threads=1
+save v(vdd) v(xs.clear)
+tran 0.25n $&tclear 0 5n
+meas tran vprobe find v(vdd) at=2u
+let c0 = tclk0
+meas tran c0 when v(xs.clear)=$&vprobe/2 fall=1 from=2u
+let tbit_first = tclk0 + tc*floor((c0 - tclk0)/tc + 0.5) - 3*tc + 10n
+alterparam tbit = $&tbit_first
+reset
+
 save v(o1) v(vdd) v(xs.clear) v(bit_src)
 tran 0.25n $&tstop 0 5n
 

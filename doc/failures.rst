@@ -210,26 +210,25 @@ killed at their 40-minute limit (1834 s user), so the 33 to 36 CPU-minutes recor
 an earlier circuit; at today's 6400 to 6800 iterations a cycle a chgtol 1e-16 run needs about an
 hour.
 
-*Where that leaves the 12-minute bench.* Not met, and not reachable by step control at reltol 1e-3
-with this clock generator: the setting that finished costs about 700 k iterations a run (3300 to
-3900 a cycle), 30 to 45 CPU-minutes, and most of them go to the clock generator's own edges. Getting
-under 12 minutes needs either far fewer timepoints in the clock generator (fewer gap cells, or gaps
-that are not MIM-loaded inverter ramps) or a longer bench limit and fewer whole-modulator runs in
-CI. Decks at the default chgtol with forced timepoints around the comparator decision, the t_d
-detector, both smp edges and every edge of the clock generator's phases, each placed from its delay
-measured in the probe run, were run: each stop above sat on an edge that had no forced points, and
-none recurred on an edge that had them; with all 22 phase edges covered the four f2 runs reached their
-end with every decision agreeing. They cost about 700 k iterations, half what chgtol 1e-16 would take
-and 15 % more than f1 (611 k at ff_hot): 42 to 45 minutes of trantime on the host at a load of 12,
-some 32 minutes at the 2.7 ms an iteration of a quiet host. Those decks are not in the product: they
-set chgtol in the deck, where the solver options belong to the configuration, and they would still
-run past the bench's limit. Four runs are no proof that the stops are gone: an edge that the
-probe does not list (a bit-dependent edge of dac2 or the sampler, or one that moves with the
-corner) can still take a long step. The power bench, which runs 32 cycles after the clear, on those decks reached its end at tt
-at 131.6 uW in 666 s of trantime, 876 s on the clock with its probe run (``f2_power_tt``).
-sumnode_fast at tt also reached its end (1160 s of trantime, ``f2_sumnode_fast_tt``) and misses its
-row: N2 falls to 35.4 mV, O2 to -74 mV and O1 to -25 mV, a finding for the integrators, not the
-simulator.
+*Where that leaves the 12-minute bench.* Not met, and not reachable by step control at reltol 1e-3 with
+this clock generator: the setting that finished costs about 700 k iterations a run (3300 to 3900 a
+cycle), 30 to 45 CPU-minutes, and most of them go to the clock generator's own edges. Getting under 12
+minutes needs either far fewer timepoints in the clock generator (fewer gap cells, or gaps that are not
+MIM-loaded inverter ramps) or a longer bench limit and fewer whole-modulator runs in CI. Decks at the
+default chgtol with forced timepoints around the comparator decision, the t_d detector, both smp edges
+and every edge of the clock generator's phases, each placed from its delay measured in the probe run,
+were run: each stop above sat on an edge that had no forced points, and none recurred on an edge that
+had them; with all 22 phase edges covered the four f2 runs reached their end with every decision
+agreeing. They cost about 700 k iterations, half what chgtol 1e-16 would take and 15 % more than f1
+(611 k at ff_hot): 42 to 45 minutes of trantime on the host at a load of 12, some 32 minutes at the 2.7
+ms an iteration of a quiet host. Those decks are not in the product: they set chgtol in the deck, where
+the solver options belong to the configuration, and they would still run past the bench's limit. Four
+runs are no proof that the stops are gone: an edge that the probe does not list (a bit-dependent edge
+of dac2 or the sampler, or one that moves with the corner) can still take a long step. The power bench,
+which runs 32 cycles after the clear, on those decks reached its end at tt at 131.6 uW in 666 s of
+trantime, 876 s on the clock with its probe run (``f2_power_tt``). sumnode_fast at tt also reached its
+end (1160 s of trantime, ``f2_sumnode_fast_tt``) and misses its row: N2 falls to 35.4 mV, O2 to -74 mV
+and O1 to -25 mV, a finding for the integrators, not the simulator.
 
 Tried on the sampler and set aside: gating xgv by smp and discharging g by nor(smp, boost)
 precharges g before the boost, which raised bb's lowest point to -57 mV at tt (-82 before) and -44
@@ -450,7 +449,12 @@ which is up to a third longer than a run needs at tt and ff_hot. Ending them whe
 ends, with ngspice's ``stop when`` and ``resume``, kept settle_fast at all three corners but broke
 settle_slow: at ff_hot it stopped with 'timestep too small' at 16.08 us (xhi.xclk.d0), and at ss_cold
 it failed its own checks, where the uninterrupted decks had run through (run st2 against grid1). A
-resumed transient does not retrace the uninterrupted one, and these decks are too close to their
-stops to accept that, so every bench runs uninterrupted to its fixed end. The offset bench no longer
-needs a first run to find the edge at which clear falls: bench logic hands bit its parity at that
-edge.
+resumed transient does not retrace the uninterrupted one, and these decks are too close to their stops
+to accept that, so every bench runs uninterrupted to its fixed end. For the offset bench, bench logic
+was to hand bit its parity at the edge where clear falls instead, which failed in turn. An ideal
+switch tracked the bit source while clear was high and a B-source chose the parity from the held
+level. Four samples ran through (run off4), but in a CI run of 30 (94acafa, stopped once its offset
+samples had failed) two stopped with 'timestep too small' on the switch itself (samples 2 and 25, at
+10.21 and 14.55 us, near the fall of clear), and sample 25 had already taken bit 1 in its first cycle.
+The offset bench is back to its two runs, a first run to find the edge and the measured run, and keeps
+the timepoints through the hold trip and a check that the first cycle takes vrefn.

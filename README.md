@@ -39,8 +39,8 @@ every row in one `signoff run`.
 | sumnode_fast, sumnode_slow | >= 50 mV | not measured | | transistors | | whole-modulator run over its 12-minute limit |
 | dc | +-2 % FS | not measured since the phase changes | | transistors | | over its 12-minute limit; see below |
 | func_wide, func_slow | +-2 % FS | not measured | | transistors | | over its 12-minute limit |
-| settle_fast | <= 300 ns | 280.8 ns (214.1 at tt, 213.8 at ff_hot) | ss_cold | transistors, caps1 and OTA1 extracted | grid1 | met |
-| settle_slow | <= 1200 ns | 734.6 ns (515.2 at tt, 401.8 at ff_hot) | ss_cold | transistors, caps1 and OTA1 extracted | grid1 | met |
+| settle_fast | <= 300 ns | 280.8 ns (214.2 at tt, 214.0 at ff_hot) | ss_cold | transistors, caps1 and OTA1 extracted | grid1, CI run of 94acafa | met |
+| settle_slow | <= 1200 ns | 734.7 ns (515.3 at tt, 402.6 at ff_hot) | ss_cold | transistors, caps1 and OTA1 extracted | grid1, CI run of 94acafa | met |
 | noise_fast | <= 10 uVrms | 8.13 uVrms at tt; 9.37 at ff_hot with OTA1 from its schematic | tt, ff_hot | schematic estimate | mrg_noise, noise_rsh | met |
 | noise_slow | <= 10 uVrms | 8.42 uVrms at tt; 9.46 at ff_hot with OTA1 from its schematic | tt, ff_hot | schematic estimate | mrg_noise, noise_rsh | met |
 | offset | +-1 mV, 3 sigma | 0.09 to 0.82 mV on 30 samples, mean + 3 sigma 0.65 mV | tt | transistors, caps1 and OTA1 extracted | CI run of 9b01f05 | met |
@@ -60,9 +60,8 @@ on decks that set chgtol themselves (not committed) reached their end with every
 costs and what was tried are in `doc/failures.rst`. Each whole-modulator bench is limited to 12
 minutes and its rows stay in `signoff/pending`.
 
-The offset bench runs once per sample, where it ran twice: bench logic holds bit high through the
-clear and, from the edge at which clear falls, gives it the parity that makes the first cycle
-integrate against vrefn, so no first run is needed to find that edge.
+The offset bench still runs twice per sample, a first run to find the edge at which clear falls and
+then the measured run; attempts to run it once are in `doc/failures.rst`.
 
 The clock generator and sampler benches have no locked row, so `signoff run` skips them; `make blocks`
 runs them at the three corners. The clock generator makes no order or clear error, and holds S_U1 47
