@@ -18,10 +18,7 @@ vin vin_src 0 0.6
 vbit bit_src 0 pulse(0 {vdd} {tbit} 1n 1n {tc-1n} {2*tc})
 vbitb bitb_src 0 pulse({vdd} 0 {tbit} 1n 1n {tc-1n} {2*tc})
 
-* forced timepoints 2 ns apart through the trip of the clock generator's hold detector after every
-* fall of clk, as in the settle benches
-vgrid grid 0 pwl(0 0 34n 0 36n 1 38n 0 40n 1 42n 0 44n 1 46n 0 48n 1 50n 0 52n 1 54n 0 56n 1 58n 0 60n 1 62n 0 64n 1 66n 0 68n 1 70n 0 72n 1 {tc} 0) td={tclk0+tc/2} r=0
-rgrid grid 0 1meg
+.include hold_grid.inc
 
 xs vdd clk_src slow_src vin_src bit_src bitb_src o1 o2 stage
 
