@@ -56,10 +56,14 @@ ramp of the clock generator never reaches the trip of its inverter, so lat never
 starts. In the first run the stab and noise benches found no operating point at ss_cold_high and
 ss_fast_passives. Their figures above come from a second run of those two benches at those two
 crossings (``signoff sim bench/crossings.toml stab noise``), after slow mode was made a fresh circuit
-in the stab bench and the solver got a 1 TOhm shunt on every node (doc/failures.rst). The settle,
-offset and whole-modulator benches were not run at the crossings, and neither were the change of the
-slow pin during a conversion and an input beyond the references.
+in the stab bench and the solver got a 1 TOhm shunt on every node (doc/failures.rst).
+``make crossings`` does not run the settle, offset and whole-modulator benches, the change of the
+slow pin during a conversion or an input beyond the references. One settle run in fast mode at ss,
+1.3 V and -10 C was made outside it (deck not committed) and is given in the README.
 
-The sampler on its present edge order was run at the same crossings (sampler bench, run smp_cross,
-folder not kept): its lowest node lies at -24 to -30 mV, except gp at -39 mV at ss_fast_passives,
-all within the 50 mV bound; ss_cold_high gives no figure, since p1 never starts there.
+The sampler on its present edge order was run at the same crossings with bit held (sampler bench,
+run smp_cross, folder not kept). Its lowest node lies at -24 to -30 mV, except gp at -39 mV at
+ss_fast_passives, all within the 50 mV bound, and ss_cold_high gives no figure, since p1 never
+starts there. With bit changing every cycle, as in the modulator, the middle nodes of the
+reference-select stacks fall below that bound at tt, ss_cold and ff_hot (README), and that case was
+not run at the crossings.

@@ -6,13 +6,19 @@ Loop
 Integrator 1 computes y1(n) = y1(n-1) + (C_S1/C_I1)(vin - vdac) with C_S1/C_I1 = 0.2, where vdac is
 vrefp when the bit is 1 and vrefn when it is 0. C_S1 serves as input and DAC capacitor, so the DC gain
 depends on vrefp - vrefn and on no capacitor ratio. Integrator 2 receives C_S2 (y1 - vcm) as O1
-resets, and the ground-referenced charge C_D2 vref, so y2(n) = y2(n-1) + 0.25 (y1 - vcm) - 0.1 vref.
+resets, and the ground-referenced charge C_D2 vref, so y2(n) = y2(n-1) + 0.1 (y1 - vcm) - 0.04 vref.
 The comparator sets the bit when y2 is above vth. Because C_D2 is referenced to ground, y1 settles
 near 0.54 V on average, and y2 near vth.
 
 vth equals the reset level of integrator 2 (0.30 V), so that the loop starts from the clear state at
-its own centre. A difference-equation run of the loop from the clear state keeps y1 within 0.32 to
-0.75 V and y2 within 0.24 to 0.38 V through steps between -0.8 and +0.8 FS.
+its own centre, and the first decision after clear is a tie. A difference-equation run of the loop
+from the clear state keeps y1 within 0.32 to 0.75 V and y2 within 0.24 to 0.38 V through steps between
+-0.8 and +0.8 FS only when that decision is 0, and its path also depends on how many cycles pass
+before the step. On transistors the first bit came out 1 in every whole-modulator run from a supply
+ramp (clear, then about 4 cycles at mid-scale, 8 at +0.8 FS and 8 at -0.8 FS, transistor decks not
+committed). The held value y1 then rose to 0.80 to 0.96 V in fast mode and 0.93 to 1.02 V in slow
+mode, and after the step to -0.8 FS it sat on the ground rail for a few cycles before the loop
+recovered. This was seen at tt, ss_cold and ff_hot in fast mode and at tt and ff_hot in slow mode.
 
 Unity-gain-reset integrator
 ---------------------------
@@ -27,11 +33,11 @@ section 5).
 
 | capacitor | integrator 1 (pF) | integrator 2 (pF) |
 |---|---|---|
-| C_S | 2 | 1 |
+| C_S | 2 | 0.4 |
 | C_I | 10 | 4 |
 | C_L | 6 | 2.5 |
 | C_C | 3 | 1 |
-| C_D | | 0.4 |
+| C_D | | 0.16 |
 
 Phases
 ------

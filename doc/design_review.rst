@@ -180,12 +180,12 @@ Review of the first whole-modulator build
      - The sampler's bottom-plate switches conducted together and control nodes fell to -0.14 to -0.40
        V.
      - costs margin
-     - Break-before-make through a transmission gate, gate precharged from vdd, slow gate edges. Lowest
-       node -43 mV at tt, -41 mV at ss_cold, -36 mV at ff_hot on the clock generator of that fix; on the
-       reordered clock generator bb fell to -82 mV at tt. g now takes its charge from the boost
-       capacitor while bb is still grounded, and bb joins vin only once its ground switch is off:
-       lowest node -32 mV at tt, -31 mV at ss_cold, -27 mV at ff_hot (doc/failures.rst).
-     - sampler bench (make blocks)
+     - Break-before-make through a transmission gate, gate precharged from vdd, slow gate edges, and g
+       charged from the boost capacitor while bb is still grounded. With bit held the lowest node is
+       -32 mV at tt, -31 mV at ss_cold, -27 mV at ff_hot. With bit changing every cycle, as in the
+       modulator, the middle nodes of the reference-select stacks fall below -50 mV.
+     - sampler bench with bit held (make blocks); the stacks are open, listed in signoff/pending
+       (sampler_stack)
    * - 22
      - The offset bench fed OTA1 and vcm/vlo from ideal sources, and the clockgen bench was not run in
        CI.

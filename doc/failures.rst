@@ -11,8 +11,15 @@ first planned, sent y1 to 1.14 V and y2 to 2 V before the loop locked, and the t
 read -1.5 % FS at +0.75 FS and -2.0 % FS at +0.8 FS. The clear leaves integrator 2 at its reset level
 vcm, 0.3 V below that threshold, which the loop must first integrate away. The threshold was moved to
 0.30 V, the reset level of integrator 2, so the loop starts at its own centre. The same run then reads
-within 0.1 % FS from -0.8 to +0.8 FS, and y1 and y2 stay within 0.32 to 0.75 V and 0.24 to 0.38 V
-through steps of +-0.8 FS. The comparator takes a PMOS input pair for inputs near 0.3 V.
+within 0.1 % FS from -0.8 to +0.8 FS. The comparator takes a PMOS input pair for inputs near 0.3 V.
+
+The first decision after clear is then a tie. With the circuit's coefficients (C_S2/C_I2 0.1,
+C_D2/C_I2 0.04) the difference-equation run keeps y1 within 0.32 to 0.75 V and y2 within 0.24 to
+0.38 V through steps of +-0.8 FS only when that decision is 0. On transistors it came out 1 in every
+whole-modulator run from a supply ramp (decks not committed), y1 rose to 0.80 to 1.02 V, and after a
+step to -0.8 FS it sat on the ground rail for a few cycles before the loop recovered. Not fixed. A
+first decision that is forced to 0, or a threshold offset from the reset level of integrator 2, were
+not tried.
 
 Bias current following the supply
 ---------------------------------
@@ -268,18 +275,18 @@ short of vin + vt, and that g turned xpre off, so that bb floated with bt when b
 reached -79 mV there. gn and dis dipped as inverter outputs whose input fell in about 0.1 ns,
 through the overlap of their own devices.
 
-g now takes its charge from bt while bz still holds bb at vss: dis falls with smp, pg falls only
-after dis (pg = nand(smp, disb)), smpl drops bz, and boost = nor(smpb, bz) joins bb to vin only once
-bz is low, xbbn before xbbp. g is near 1 V before bb leaves vss, so xmain conducts and C_S1 holds
-vin. xbbz is 2 um wide, and 37 fF on bb takes the kick of bz while bb floats with bt (-74 mV at
-ss_cold without it). The gates that rise take the slow edge of smp where they can, no stacked node
-is left to float, the long device of the gate discharge stays on behind a short switch, and gnb
-falls over 0.55 ns through an always-on long device. The lowest node is -32.3 mV (gnb, tt), -31.0 mV
-(na, ss_cold) and -27.5 mV (gnb, ff_hot), bb stays above -27 mV and vin above 142 mV, the bottom
-plate never joins vin and vss at once, and the gate drive rises from 1058, 977 and 1117 mV to 1120,
-1033 and 1195 mV (run build/exp/smp_fix). At the crossings the lowest node is -24 to -30 mV, and
--39 mV on gp, whose circuit is unchanged, at ss_fast_passives; ss_cold_high has no sample, as the
-clock generator never starts p1 there (run build/exp/smp_cross).
+g now takes its charge from bt while bz still holds bb at vss: dis falls with smp, pg falls only after
+dis (pg = nand(smp, disb)), smpl drops bz, and boost = nor(smpb, bz) joins bb to vin only once bz is
+low, xbbn before xbbp. g is near 1 V before bb leaves vss, so xmain conducts and C_S1 holds vin. xbbz
+is 2 um wide, and 37 fF on bb takes the kick of bz while bb floats with bt (-74 mV at ss_cold without
+it). The gates that rise take the slow edge of smp where they can, no stacked node is left to float
+while bit is held, the long device of the gate discharge stays on behind a short switch, and gnb falls
+over 0.55 ns through an always-on long device. The lowest node is -32.3 mV (gnb, tt), -31.0 mV (na,
+ss_cold) and -27.5 mV (gnb, ff_hot), bb stays above -27 mV and vin above 142 mV, the bottom plate
+never joins vin and vss at once, and the gate drive rises from 1058, 977 and 1117 mV to 1120, 1033 and
+1195 mV (run build/exp/smp_fix). At the crossings the lowest node is -24 to -30 mV, and -39 mV on gp,
+whose circuit is unchanged, at ss_fast_passives; ss_cold_high has no sample, as the clock generator
+never starts p1 there (run build/exp/smp_cross).
 
 The change costs nothing measurable at tt: the nominal offset reads 0.253 mV against 0.254 mV and
 the gain 0.2595 against 0.2597 (runs build/exp/off_nom_smp and build/exp/off_nom_base, the offset
@@ -458,3 +465,16 @@ samples had failed) two stopped with 'timestep too small' on the switch itself (
 10.21 and 14.55 us, near the fall of clear), and sample 25 had already taken bit 1 in its first cycle.
 The offset bench is back to its two runs, a first run to find the edge and the measured run, and keeps
 the timepoints through the hold trip and a check that the first cycle takes vrefn.
+
+Reference-select stacks below ground as bit changes
+---------------------------------------------------
+The sampler bench drives bit and bitb from fixed sources, so its -50 mV bound held while the
+reference-select gates never saw bit or bitb fall. In the modulator the bit register changes after
+each rise of clk. The inner nodes of each stack (na, np, nn, nl) then float while both devices beside
+them are off, and the gate overlap of a device whose gate falls pulls them below ground. With bit and
+bitb changing 5 ns after every rise of clk through 0.5 ns edges and 1 kOhm, na falls to -178.8 mV at
+tt, -197.3 mV at ss_cold and -154.6 mV at ff_hot (run smp_bit, deck not committed), where the same
+bench with bit held reads -32.3, -31.0 and -27.5 mV (run smp_held). Whole-modulator runs through steps
+of +-0.8 FS took nn to -270 to -283 mV at the three corners (decks not committed). Not fixed. Neither
+a stack whose inner nodes cannot float (a keeper, or the bit device at the rail end) nor a sampler
+bench whose bit changes every cycle was tried.

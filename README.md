@@ -1,14 +1,14 @@
 # Bastrel
 
 Bastrel is a 1.2 V second-order switched-capacitor delta-sigma modulator on IHP SG13G2 for the ECG and
-bioimpedance channel of a wearable patch. It is built on two unity-gain-reset (UGR) integrators, in which
-the OTA is closed on itself through a switch during reset instead of through floating switches, so that
-every switch has one terminal at a rail, a reference or a summing node and works at 1.1 V. A
-level-shift capacitor on each summing node keeps the source of the reset switch above ground in every
-phase. The input is single-ended from a 10 kOhm source over 0.2 to 1.0 V (full scale 0.4 V peak about
-0.6 V), the references are 0.2 and 1.0 V, and the output is a 1-bit stream at fs. Fast mode runs
-fs = 1.024 MHz for a 2 kHz band, slow mode fs = 256 kHz for 500 Hz with a quarter of the bias, both at an
-OSR of 256.
+bioimpedance channel of a wearable patch. It is built on two unity-gain-reset (UGR) integrators, in
+which the OTA is closed on itself through a switch during reset instead of through floating switches,
+so that every switch has one terminal at a rail, a reference or a summing node and works at 1.1 V. A
+level-shift capacitor on each summing node lifts the source of the reset switch to keep it above
+ground, which integrator 1 does not yet hold at ff_hot (sumnode rows below). The input is single-ended
+from a 10 kOhm source over 0.2 to 1.0 V (full scale 0.4 V peak about 0.6 V), the references are 0.2
+and 1.0 V, and the output is a 1-bit stream at fs. Fast mode runs fs = 1.024 MHz for a 2 kHz band,
+slow mode fs = 256 kHz for 500 Hz with a quarter of the bias, both at an OSR of 256.
 
 ```
  vin -10k-> [sampler] -C_S1-> (S1)--C_C1--(N1)-[OTA1]--(O1)--C_S2--> [dac2]-(S2)--C_C2--(N2)-[OTA2]--(O2)--> [comparator] --> bit
@@ -27,16 +27,16 @@ The design itself and its phases are in `doc/design.rst`, the review of the plan
 
 ## Results
 
-Figures from `signoff sim signoff/bastrel.toml BENCH` runs made on 2026-12-24, one bench at a time, at
-tt, ss_cold and ff_hot unless a corner is named. Every analog block is simulated from its transistor
-schematic with estimated wire loads, except integrator 1's capacitor array (caps1) and OTA1, which are
-drawn and simulated from their extraction. No figure comes from a model, and the sampler is not drawn
-yet. The worst corner is given, and the run folder under `build/exp/` is named. `bash .ci/run` repeats
-every row in one `signoff run`.
+Figures from `signoff sim signoff/bastrel.toml BENCH` runs made on 2026-12-24 and 2026-12-25, one
+bench at a time, at tt, ss_cold and ff_hot unless a corner is named. Every analog block is simulated
+from its transistor schematic with estimated wire loads, except integrator 1's capacitor array (caps1)
+and OTA1, which are drawn and simulated from their extraction. No figure comes from a model, and the
+sampler is not drawn yet. The worst corner is given, and the run folder under `build/exp/` is named.
+`bash .ci/run` repeats every row in one `signoff run`.
 
 | row | limit | figure | corner | kind | run | status |
 |---|---|---|---|---|---|---|
-| sumnode_fast, sumnode_slow | >= 50 mV | not measured | | transistors | | whole-modulator run over its 12-minute limit |
+| sumnode_fast, sumnode_slow | >= 50 mV | fails: S1 -25.4 mV fast, 15.3 mV slow (settle bench); about -33 mV in both modes through steps of +-0.8 FS (whole-modulator decks not committed) | ff_hot | transistors, caps1 and OTA1 extracted | grid1 (slow), integrator1 configuration (fast) | unmet, listed |
 | dc | +-2 % FS | not measured since the phase changes | | transistors | | over its 12-minute limit; see below |
 | func_wide, func_slow | +-2 % FS | not measured | | transistors | | over its 12-minute limit |
 | settle_fast | <= 300 ns | 280.8 ns (214.2 at tt, 214.0 at ff_hot) | ss_cold | transistors, caps1 and OTA1 extracted | grid1, CI run of 94acafa | met |
@@ -49,6 +49,15 @@ every row in one `signoff run`.
 | startup | <= 20 us | 0.39 us | ss_cold | transistors | earlier CI run | met |
 | sndr_fast, sndr_slow, agree | | | | model | | model not built |
 | dec_* | | | | logic | | decimator not built |
+
+settle_fast and settle_slow are timed on integrator 1's largest steps (vin 0.95 V against vrefn and
+0.28 V against vrefp, from the clear state, and 0.95 V again from y1 near 0.60 V), from the fall of
+clk until O1 stays within 0.1 % of the step of its value at the end of p2. Timed against 0.1 % of each
+cycle's own step instead, both rows fail. In slow mode at ff_hot O1 moves at -0.10 to -0.13 mV/us late
+in every p2, whatever the step, which is about 1.2 nA onto C_I1, so a step of 79 to 95 mV enters 0.1 %
+of itself only after 1.15 to 1.32 us. In fast mode at ss, 1.3 V and -10 C a step of 133 mV takes 301
+ns. Against 0.1 % of the largest step every cycle of those runs settles within 426 ns in slow mode and
+288 ns in fast mode (settle bench with every cycle timed, deck not committed).
 
 Whole-modulator runs are over their limit. At the configuration's chgtol of 1e-16 a cycle takes 6400
 to 6800 Newton iterations, about an hour for the 168 cycles of a dc run (the budget is 10 CPU-minutes),
@@ -65,9 +74,15 @@ then the measured run; attempts to run it once are in `doc/failures.rst`.
 
 The clock generator and sampler benches have no locked row, so `signoff run` skips them; `make blocks`
 runs them at the three corners. The clock generator makes no order or clear error, and holds S_U1 47
-to 60 ns after S_Z1, with its smallest gap 2.8 ns at ff_hot (clockgen bench at the three corners,
-run fin_clockgen). No sampler node falls below -33 mV at the three corners (sampler bench, run
-smp_fix), and `make blocks` fails below -50 mV. The layouts of caps1 and OTA1 (below) are DRC-clean, match their schematics and pass
+to 60 ns after S_Z1, with its smallest gap 2.8 ns at ff_hot (clockgen bench at the three corners, run
+fin_clockgen). With bit held, no sampler node falls below -33 mV at the three corners (sampler bench,
+runs smp_fix and smp_held), and `make blocks` fails below -50 mV. With bit changing every cycle, as in
+the modulator, the middle nodes of the reference-select stacks fall below that bound. With bit and
+bitb changing 5 ns after every rise of clk on the sampler bench (run smp_bit, deck not committed), na
+falls to -179 mV at tt, -197 mV at ss_cold and -155 mV at ff_hot, and in whole-modulator runs through
+steps of +-0.8 FS nn reached -270 to -283 mV at tt, ss_cold and ff_hot (decks not committed). The
+sampler bench holds bit, so `make blocks` does not see this, and it is listed in `signoff/pending`
+(sampler_stack). The layouts of caps1 and OTA1 (below) are DRC-clean, match their schematics and pass
 the project's own LU.b and wide-line spacing measure (`layout/rules.py`).
 
 ![caps1 layout](doc/caps1_layout.png)
