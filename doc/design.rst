@@ -31,13 +31,27 @@ section 3. C_C stores the OTA's offset and low-frequency noise against vlo durin
 vin against the same node, so both cancel as in correlated double sampling (Inoue and Matsumoto,
 section 5).
 
-| capacitor | integrator 1 (pF) | integrator 2 (pF) |
-|---|---|---|
-| C_S | 2 | 0.4 |
-| C_I | 10 | 4 |
-| C_L | 6 | 2.5 |
-| C_C | 3 | 1 |
-| C_D | | 0.16 |
+.. list-table::
+   :header-rows: 1
+
+   * - capacitor
+     - integrator 1 (pF)
+     - integrator 2 (pF)
+   * - C_S
+     - 2
+     - 0.4
+   * - C_I
+     - 10
+     - 4
+   * - C_L
+     - 6
+     - 2.5
+   * - C_C
+     - 3
+     - 1
+   * - C_D
+     -
+     - 0.16
 
 Phases
 ------
@@ -45,11 +59,25 @@ p2 is the low half of clk, so integrator 1 has T/2 to integrate (488 ns fast, 1.
 half is split into p3, its first t_d (about 150 ns fast, four times longer in slow mode, set by the
 ib_clk current), and p1, the rest.
 
-| phase | integrator 1 | integrator 2 | comparator and bit |
-|---|---|---|---|
-| p1 | reset and sample vin | integrate C_S2 and C_D2 | bit steers C_D2 |
-| p2 | integrate, C_S1 to vrefp or vrefn | hold | bit steers C_S1; evaluates at the rising edge of clk |
-| p3 | hold | reset | bit register transparent; nothing the bit steers is closed |
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - integrator 1
+     - integrator 2
+     - comparator and bit
+   * - p1
+     - reset and sample vin
+     - integrate C_S2 and C_D2
+     - bit steers C_D2
+   * - p2
+     - integrate, C_S1 to vrefp or vrefn
+     - hold
+     - bit steers C_S1; evaluates at the rising edge of clk
+   * - p3
+     - hold
+     - reset
+     - bit register transparent; nothing the bit steers is closed
 
 The order of the edges at each phase change is part of the design:
 
@@ -66,16 +94,27 @@ until the bias block's ready output is high and two clock edges have passed.
 
 Blocks
 ------
-| block | contents |
-|---|---|
-| bias | cascoded beta multiplier with start-up, five current sinks (x1/4 in slow mode), vcm from 4 uA into rhigh with a 0.5 Mohm and 10 pF filter bypassed until ready, vlo buffered on 11 pF, vth, ready |
-| ota | two-stage Miller OTA, PMOS input pair, capacitively coupled class-AB output PMOS |
-| ugr | S_U with a half-size dummy, S_Z, S_R with a dummy on S, lift-plate driver ramping at 16 ib_drv |
-| caps1, caps2 | cap_cmim arrays in 0.5 pF units, bottom plates on the driven side |
-| sampler | bootstrapped NMOS input switch, reference switches with slow turn-on and fast turn-off |
-| dac2 | switches of C_S2 (to S2 or vlo) and C_D2 (to vss, vrefp or vrefn) |
-| comparator | StrongARM with PMOS input pair, SR latch, bit register (D latch with clear) |
-| clockgen | gate-delay taps with MIM loads, current-starved t_d from ib_clk, clear counter |
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - contents
+   * - bias
+     - cascoded beta multiplier with start-up, five current sinks (x1/4 in slow mode), vcm from 4 uA into rhigh with a 0.5 Mohm and 10 pF filter bypassed until ready, vlo buffered on 11 pF, vth, ready
+   * - ota
+     - two-stage Miller OTA, PMOS input pair, capacitively coupled class-AB output PMOS
+   * - ugr
+     - S_U with a half-size dummy, S_Z, S_R with a dummy on S, lift-plate driver ramping at 16 ib_drv
+   * - caps1, caps2
+     - cap_cmim arrays in 0.5 pF units, bottom plates on the driven side
+   * - sampler
+     - bootstrapped NMOS input switch, reference switches with slow turn-on and fast turn-off
+   * - dac2
+     - switches of C_S2 (to S2 or vlo) and C_D2 (to vss, vrefp or vrefn)
+   * - comparator
+     - StrongARM with PMOS input pair, SR latch, bit register (D latch with clear)
+   * - clockgen
+     - gate-delay taps with MIM loads, current-starved t_d from ib_clk, clear counter
 
 Bias currents with slow low: ib_ota1 4 uA, ib_ota2 1.5 uA, ib_drv1 4 uA, ib_drv2 1.25 uA,
 ib_clk 1 uA. Each is sunk by the bias block from a diode-connected PMOS inside its consumer.

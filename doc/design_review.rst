@@ -159,7 +159,7 @@ Review of the first whole-modulator build
      - The input switch opened before S_U1, so its charge landed in the sample.
      - blocks offset
      - S_Z1 opens at the fall of clk, S_U1 47 to 60 ns later from an rppd and MIM delay whose detector
-       trips near vdd - |vtp|, then the input switch, S_R1 and the reference, half a gap apart.
+       trips near vdd - \|vtp\|, then the input switch, S_R1 and the reference, half a gap apart.
      - clockgen bench (order_errors 0 at tt, ss_cold, ff_hot, make blocks); offset -0.20 mV at tt
        without mismatch
    * - 19

@@ -389,13 +389,13 @@ and the reference at 109 ns, and P1 reached 2 % of its swing at 198 ns. The wors
 against vrefp from the clear state: the lift charge that S_R1 joins to S1 and the rising reference
 hold O1 on its floor (-15 mV) from about 105 to 170 ns, until P1 has taken the charge back, and O1
 then settles with a time constant of 23 ns. Three changes share the 52 ns. The hold detector is an
-inverter skewed to trip near vdd - |vtp|, so its trip falls where the rc is slow, and a 122 um rppd
+inverter skewed to trip near vdd - \|vtp\|, so its trip falls where the rc is slow, and a 122 um rppd
 gives 47 to 60 ns over ff_hot and ss_cold in place of 42 to 69. The three gaps after the hold are half
 gaps. P1 falls at 80 ib_drv in integrator 1 (sink, a new parameter of ugr) in place of 64. ss_cold now
 reads 282.6 ns, tt 217.3 and ff_hot 213.6 (settle bench). The ramp ratio tracks the bias, which is
 about three times as fast at ff_hot, and there the step from lifted y1 takes S1 to -20.6 mV and O1 to
 -146 mV, against 10.8 and -130 mV before; at 96 ib_drv S1 fell to -64 mV, so the ratio stays at 80.
-The rc and |vtp| follow separate corners, so a standalone run of the hold reads 41.6 ns at ss with
+The rc and \|vtp\| follow separate corners, so a standalone run of the hold reads 41.6 ns at ss with
 fast passives and at ff_cold_low.
 
 settle_slow reads 399.1 ns at ff_hot with these changes, but at ss_cold the bench now stops with
