@@ -11,14 +11,10 @@ The comparator sets the bit when y2 is above vth. Because C_D2 is referenced to 
 near 0.54 V on average, and y2 near vth.
 
 vth equals the reset level of integrator 2 (0.30 V), so that the loop starts from the clear state at
-its own centre, and the first decision after clear is a tie. A difference-equation run of the loop
-from the clear state keeps y1 within 0.32 to 0.75 V and y2 within 0.24 to 0.38 V through steps between
--0.8 and +0.8 FS only when that decision is 0, and its path also depends on how many cycles pass
-before the step. On transistors the first bit came out 1 in every whole-modulator run from a supply
-ramp (clear, then about 4 cycles at mid-scale, 8 at +0.8 FS and 8 at -0.8 FS, transistor decks not
-committed). The held value y1 then rose to 0.80 to 0.96 V in fast mode and 0.93 to 1.02 V in slow
-mode, and after the step to -0.8 FS it sat on the ground rail for a few cycles before the loop
-recovered. This was seen at tt, ss_cold and ff_hot in fast mode and at tt and ff_hot in slow mode.
+its own centre, and the first decision after clear is a tie. A difference-equation run keeps y1
+within 0.32 to 0.75 V and y2 within 0.24 to 0.38 V through steps of +-0.8 FS only when that decision
+is 0. On transistors it came out 1, and y1 has reached the ground rail through these steps at tt,
+ss_cold and ff_hot (doc/failures.rst, start-up transient).
 
 Unity-gain-reset integrator
 ---------------------------

@@ -15,9 +15,12 @@ within 0.1 % FS from -0.8 to +0.8 FS. The comparator takes a PMOS input pair for
 
 The first decision after clear is then a tie. With the circuit's coefficients (C_S2/C_I2 0.1,
 C_D2/C_I2 0.04) the difference-equation run keeps y1 within 0.32 to 0.75 V and y2 within 0.24 to
-0.38 V through steps of +-0.8 FS only when that decision is 0. On transistors it came out 1 in every
-whole-modulator run from a supply ramp (decks not committed), y1 rose to 0.80 to 1.02 V, and after a
-step to -0.8 FS it sat on the ground rail for a few cycles before the loop recovered. Not fixed. A
+0.38 V through steps of +-0.8 FS only when that decision is 0, and its path also depends on how many
+cycles pass before the step. On transistors it came out 1 in every whole-modulator run from a supply
+ramp (clear, then about 4 cycles at mid-scale, 8 at +0.8 FS and 8 at -0.8 FS, decks not committed).
+y1 then rose to 0.80 to 0.96 V in fast mode and 0.93 to 1.02 V in slow mode, and after the step to
+-0.8 FS it sat on the ground rail for a few cycles before the loop recovered, at tt, ss_cold and
+ff_hot in fast mode and at tt and ff_hot in slow mode. Not fixed. A
 first decision that is forced to 0, or a threshold offset from the reset level of integrator 2, were
 not tried.
 
