@@ -134,9 +134,11 @@ is the shield:
   unit. The lift plate and the OTA output leave upwards and the rest downwards, so that no line
   crosses a bus of the other group, and the summing-node line runs between two top-plate lines.
 - Top plates run on TopMetal2 in the gaps between rows, the floating plate towards the right and the
-  summing node and OTA input towards the left. The OTA input line runs between two summing-node lines
-  over a summing-node strip on TopMetal1, because its coupling to the top plate scales the integrator
-  gain through C_C1. Top-plate shields stand between the two groups wherever they meet.
+  summing node and OTA input towards the left. The OTA input line has a summing-node line beside it
+  on one side over its whole length, and on the other as far as the row's last summing-node drop (in
+  three gap rows it runs on 35 to 70 um past that drop), and crosses every top-plate patch over a
+  summing-node strip on TopMetal1, because its coupling to the top plate scales the integrator gain
+  through C_C1. Top-plate shields stand between the two groups wherever they meet.
 - Where a line of one group crosses a channel line of the other, a Metal5 patch on the top plate
   lies between them.
 

@@ -362,7 +362,22 @@ two mismatch samples). The summing node and the OTA input are held in p1, so cou
 output, X or P moves charge into C_I1 every cycle, and coupling from the OTA input to the top plate
 scales the gain through C_C1. The array now shields them with the top plate of C_S1, runs every line
 only as far as its last unit, crosses the two groups only over top-plate patches and puts a
-summing-node strip under the OTA-input lines (doc/design.rst, Layout).
+summing-node strip under the OTA-input lines where they cross a patch (doc/design.rst, Layout).
+
+TopVia2 off TopMetal2 in caps1
+------------------------------
+The summing-node strip under each OTA-input crossing took a TopVia2 to both summing-node lines
+beside the OTA-input line. The first of them ends at the row's last summing-node drop, so in three
+gap rows four of those vias (at x 166.45 and 201.45 um) lay on TopMetal1 with no TopMetal2 over
+them, against TV2.d. The kit's deck, and so the sign-off's DRC, passed them: its TV2.d is an
+enclosed check of TopVia2 in TopMetal2, which finds no edge pair for a via with no TopMetal2 around
+it. The strip now takes a via only to a line that reaches over it (the drawing script stops if a
+strip would have none), and ``layout/rules.py`` counts every via from Via1 to TopVia2 that does not
+lie wholly on both its metals: 0 on caps1 and OTA1. Without the four vias the extraction (signoff
+pex, integrator1 configuration) gives 10.42 fF rather than 10.18 fF from the OTA input to the top
+plate and 95.9 fF rather than 96.3 fF to the summing node, and settle_fast at ss_cold reads 280.77
+ns against 280.76 ns with them (runs tv2_sf_new and tv2_sf_old). The README's other extracted
+figures come from runs made with the four vias in.
 
 Offset bench on OTA1's floor
 ----------------------------

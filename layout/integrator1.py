@@ -41,8 +41,9 @@ M4_W, M4_PITCH = 1.0, 2.0
 PITCH_X = 35.0
 
 # topmetal2 lines in the gap above each row: floating plates of the row below, summing node and ota
-# input of the row above, each group with a cs_a shield wherever it meets the other. cc_b runs
-# between two cs_b lines over a cs_b strip, because its coupling to cs_a scales the whole
+# input of the row above, each group with a cs_a shield wherever it meets the other. cc_b has a cs_b
+# line on one side over its whole length and on the other as far as the row's last cs_b drop, and
+# crosses every cs_a patch over a cs_b strip, because its coupling to cs_a scales the whole
 # integrator gain through C_C1 (26 fF gave 16 %)
 GAP_LINES = ["shield", "ci_b", "cl_b", "shield", "cs_b", "cc_b", "cs_b", "shield"]
 TM2_W, TM2_PITCH = 2.0, 4.0
@@ -167,6 +168,7 @@ def draw_caps1(layout):
 
     # topmetal2 lines from their bus to the farthest drop
     spans = {}
+    line_end = {}    # (gap_row, k) -> right end of a line that starts at its left bus
     for (gap_row, net), xs in tm2_reach.items():
         ly = gap_y(gap_row, GAP_LINES.index(net))
         if net in RIGHT_BUSES:
@@ -175,6 +177,7 @@ def draw_caps1(layout):
         else:
             bx = x_left_bus[net]
             draw.rect(TOPMETAL2, bx, ly, max(xs) + 1.0, ly + TM2_W)
+            line_end[(gap_row, GAP_LINES.index(net))] = max(xs) + 1.0
         draw.topvia2(bx, ly, bx + TM1_BUS_W, ly + TM2_W)
         low, high = spans.get(net, (ly, ly + TM2_W))
         spans[net] = (min(low, ly), max(high, ly + TM2_W))
@@ -214,6 +217,7 @@ def draw_caps1(layout):
         reach = max(xs + tm2_reach.get((gap_row, "cs_b"), []))
         bx = x_left_bus["cs_b"]
         draw.rect(TOPMETAL2, bx, ly, reach + 1.0, ly + TM2_W)
+        line_end[(gap_row, 6)] = reach + 1.0
         draw.topvia2(bx, ly, bx + TM1_BUS_W, ly + TM2_W)
         low, high = spans["cs_b"]
         spans["cs_b"] = (min(low, ly), max(high, ly + TM2_W))
@@ -246,7 +250,13 @@ def draw_caps1(layout):
                 if has_n:
                     lx2 = line_x(channel, 2)
                     draw.rect(TOPMETAL1, lx2 - 0.3, y4 + 0.05, lx3 + M4_W, y6 + TM2_W - 0.05)
-                    for ly in (y4, y6):
+                    # a via only where its summing-node line reaches over it; the line above cc_b
+                    # reaches as far as cc_b, the one below only to the last summing-node drop
+                    landed = [k for k in (4, 6) if line_end.get((gap_row, k), -1.0) >= lx3 + 0.5]
+                    if not landed:
+                        raise RuntimeError(f"summing-node strip at x {lx2:.2f} um, gap row {gap_row}: no line over it")
+                    for k in landed:
+                        ly = gap_y(gap_row, k)
                         draw.topvia2(lx2 + 0.2, ly, lx3 + 0.5, ly + TM2_W)
             for k in (1, 2):
                 ly = gap_y(gap_row, k)

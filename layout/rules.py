@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Measure two IHP SG13G2 layout rules on a GDS: LU.b and the wide-line spacing of Metal1 to
-TopMetal2. Prints one count of violations a rule; exits 1 when the layout can't be read and 2 when
+"""Measure three IHP SG13G2 layout rules on a GDS: LU.b, the wide-line spacing of Metal1 to
+TopMetal2, and that each via from Via1 to TopVia2 lies wholly on both metals it joins (the kit's
+deck checks enclosure, as in TV2.d, by edge pairs, and finds none for a via that lies wholly off its
+metal). Prints one count of violations a rule; exits 1 when the layout can't be read and 2 when
 it has a violation."""
 
 import argparse
@@ -26,6 +28,16 @@ WIDE_SPACING = [
     ("topmetal2", (134, 0), 5.0, 5.0, 50.0),
 ]
 LU_B_UM = 20.0
+
+# via, metal below, metal above
+VIAS = [
+    ("via1", (19, 0), (8, 0), (10, 0)),
+    ("via2", (29, 0), (10, 0), (30, 0)),
+    ("via3", (49, 0), (30, 0), (50, 0)),
+    ("via4", (66, 0), (50, 0), (67, 0)),
+    ("topvia1", (125, 0), (67, 0), (126, 0)),
+    ("topvia2", (133, 0), (126, 0), (134, 0)),
+]
 
 
 class RuleError(Exception):
@@ -95,11 +107,18 @@ def wide_spacing(layout, cell, spec, wide_um, space_um, run_um):
     return found
 
 
+def via_off_metal(layout, cell, via, below, above):
+    """Vias not lying wholly inside the part that the metal below and the metal above share."""
+    return region(layout, cell, via).not_inside(region(layout, cell, below) & region(layout, cell, above))
+
+
 def measure(path, cell_name=None):
     layout, cell = load(path, cell_name)
     counts = {"lu_b": lu_b(layout, cell).count()}
     for name, spec, wide_um, space_um, run_um in WIDE_SPACING:
         counts[name] = len(wide_spacing(layout, cell, spec, wide_um, space_um, run_um))
+    for name, via, below, above in VIAS:
+        counts[f"{name}_off_metal"] = via_off_metal(layout, cell, via, below, above).count()
     return counts
 
 

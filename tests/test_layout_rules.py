@@ -90,6 +90,38 @@ def test_lu_b_wells(tmp_path):
     assert rules.measure(write(tmp_path, [(ACTIV, (0, 0, 2, 2))], "c.gds"))["lu_b"] == 1
 
 
+TOPMETAL1, TOPVIA2, VIA1 = (126, 0), (133, 0), (19, 0)
+
+
+def test_via_wholly_off_its_metal(tmp_path):
+    # a TopVia2 on TopMetal1 with no TopMetal2 over it, as the kit's TV2.d passes it
+    off = [(TOPMETAL1, (0, 0, 3, 3)), (TOPVIA2, (1, 1, 1.9, 1.9)), (TOPMETAL2, (5, 0, 8, 3))]
+    on = [(TOPMETAL1, (0, 0, 3, 3)), (TOPVIA2, (1, 1, 1.9, 1.9)), (TOPMETAL2, (0, 0, 3, 3))]
+    assert rules.measure(write(tmp_path, off, "a.gds"))["topvia2_off_metal"] == 1
+    assert rules.measure(write(tmp_path, on, "b.gds"))["topvia2_off_metal"] == 0
+    assert rules.main([write(tmp_path, off, "c.gds")]) == 2
+
+
+@pytest.mark.parametrize("short", [METAL1, METAL2])
+def test_via_partly_off_either_metal(tmp_path, short):
+    # one metal ends half way across the via, below in one case and above in the other
+    full = METAL2 if short == METAL1 else METAL1
+    shapes = [(full, (0, 0, 2, 1)), (short, (0, 0, 1.1, 1)), (VIA1, (1, 0.4, 1.2, 0.6))]
+    assert rules.measure(write(tmp_path, shapes))["via1_off_metal"] == 1
+
+
+def test_vias_counted_one_by_one_on_their_own_metals(tmp_path):
+    bad = [(VIA1, (x, 0.4, x + 0.2, 0.6)) for x in (3.0, 4.0)]
+    good = [(METAL1, (0, 0, 2, 1)), (METAL2, (0, 0, 2, 1)), (VIA1, (0.5, 0.4, 0.7, 0.6))]
+    assert rules.measure(write(tmp_path, good + bad))["via1_off_metal"] == 2
+    # Via1 on Metal2 and Metal3 is off its metal below; the same cut on Via2's layer is not
+    m2m3 = [(METAL2, (0, 0, 2, 1)), (METAL3, (0, 0, 2, 1))]
+    counts = rules.measure(write(tmp_path, m2m3 + [(VIA1, (0.5, 0.4, 0.7, 0.6))], "a.gds"))
+    assert counts["via1_off_metal"] == 1
+    counts = rules.measure(write(tmp_path, m2m3 + [((29, 0), (0.5, 0.4, 0.7, 0.6))], "b.gds"))
+    assert counts["via2_off_metal"] == 0 and counts["via1_off_metal"] == 0
+
+
 def test_clean_layout_passes(tmp_path):
     shapes = pair(METAL1, 0.5, 0.3, 5.0) + tie(0, 10) + [(ACTIV, (5, 10, 7, 12))]
     assert rules.main([write(tmp_path, shapes)]) == 0

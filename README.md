@@ -79,9 +79,10 @@ fin_clockgen). With bit held, no sampler node falls below -33 mV at the three co
 runs smp_fix and smp_held), and `make blocks` fails below -50 mV. With bit changing every cycle, as in
 the modulator, the middle nodes of the reference-select stacks fall below that bound, to -155 to -197
 mV (run smp_bit, deck not committed), which the sampler bench does not see because it holds bit
-(`doc/failures.rst`, listed as sampler_stack). The layouts of caps1 and OTA1 (below) are DRC-clean,
-match their schematics and pass the project's own LU.b and wide-line spacing measure
-(`layout/rules.py`).
+(`doc/failures.rst`, listed as sampler_stack). The layouts of caps1 and OTA1 (below) pass the
+sign-off's DRC and LVS, and the project's own measure (`layout/rules.py`) of LU.b, of wide-line
+spacing and of every via from Via1 to TopVia2 lying wholly on both metals it joins, which the kit's
+deck, and so the sign-off's DRC, does not flag for a via that lies wholly off its metal.
 
 ![caps1 layout](doc/caps1_layout.png)
 ![OTA1 layout](doc/ota1_layout.png)
