@@ -11,10 +11,12 @@ vclk clk_src 0 pulse(0 {vdd} {tclk0} 1n 1n {tc/2-1n} {tc})
 vslow slow_src 0 0
 vin vin_src 0 0.6
 
-* bit alternates every cycle and changes early in p3, after ref has fallen; the first cycle after
-* clear integrates against vrefn, so that y1 rises first and stays off OTA1's floor whichever edge
-* mismatch releases clear at (a first run finds that edge and sets tbit)
-.param tbit={tclk0+10n}
+* bit holds 0 (vrefn) through the first cycle after clear, so that y1 rises first and stays off
+* OTA1's floor whichever edge mismatch releases clear at, and then alternates every cycle, changing
+* early in p3 after ref has fallen. A first run, with bit held to its end, finds that edge and sets
+* tbit; the measured run is then the same transient up to a cycle after the edge and releases clear
+* at the same one
+.param tbit={tclear+tc}
 vbit bit_src 0 pulse(0 {vdd} {tbit} 1n 1n {tc-1n} {2*tc})
 vbitb bitb_src 0 pulse({vdd} 0 {tbit} 1n 1n {tc-1n} {2*tc})
 
@@ -36,7 +38,7 @@ tran 0.25n $&tclear 0 5n
 meas tran vprobe find v(vdd) at=2u
 let c0 = tclk0
 meas tran c0 when v(xs.clear)=$&vprobe/2 fall=1 from=2u
-let tbit_first = tclk0 + tc*floor((c0 - tclk0)/tc + 0.5) - 3*tc + 10n
+let tbit_first = tclk0 + tc*floor((c0 - tclk0)/tc + 0.5) + tc + 10n
 alterparam tbit = $&tbit_first
 reset
 

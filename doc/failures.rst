@@ -377,7 +377,20 @@ lie wholly on both its metals: 0 on caps1 and OTA1. Without the four vias the ex
 pex, integrator1 configuration) gives 10.42 fF rather than 10.18 fF from the OTA input to the top
 plate and 95.9 fF rather than 96.3 fF to the summing node, and settle_fast at ss_cold reads 280.77
 ns against 280.76 ns with them (runs tv2_sf_new and tv2_sf_old). The README's other extracted
-figures come from runs made with the four vias in.
+figures come from runs made with the four vias in, except the offset (below).
+
+Offset bench releasing clear at another edge in its measured run
+----------------------------------------------------------------
+On caps1 without those four vias, the offset bench's 30 samples (CI run of 1f80414) gave no value
+for samples 2 and 13: the measured run released clear a cycle before (10.48 against 11.45 us) and a
+cycle after (11.45 against 10.48 us) the edge that the first run had found, so its first cycle took
+bit 1. The first run toggled bit from the first rise of clk and the measured run from three cycles
+before the edge, so the two transients differed while ready rose, and in these two samples that
+moved clear, which falls two rises of clk after ready, by a cycle (the timing of ready against clk
+was not measured). bit is now held at 0 through the whole first run and, in the measured run, until
+the end of the first cycle after clear, so that both runs are the same transient past the edge. All
+30 samples then release clear at the same edge in both runs and read 0.08 to 0.42 mV, mean + 3 sigma
+0.46 mV (run off30b).
 
 Offset bench on OTA1's floor
 ----------------------------

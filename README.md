@@ -43,7 +43,7 @@ sampler is not drawn yet. The worst corner is given, and the run folder under `b
 | settle_slow | <= 1200 ns | 734.7 ns (515.3 at tt, 402.6 at ff_hot) | ss_cold | transistors, caps1 and OTA1 extracted | grid1, CI run of 94acafa | met |
 | noise_fast | <= 10 uVrms | 8.13 uVrms at tt; 9.37 at ff_hot with OTA1 from its schematic | tt, ff_hot | schematic estimate | mrg_noise, noise_rsh | met |
 | noise_slow | <= 10 uVrms | 8.42 uVrms at tt; 9.46 at ff_hot with OTA1 from its schematic | tt, ff_hot | schematic estimate | mrg_noise, noise_rsh | met |
-| offset | +-1 mV, 3 sigma | 0.08 to 0.42 mV on 30 samples, mean + 3 sigma 0.46 mV | tt | transistors, caps1 and OTA1 extracted | off30 | met |
+| offset | +-1 mV, 3 sigma | 0.08 to 0.42 mV on 30 samples, mean + 3 sigma 0.46 mV | tt | transistors, caps1 and OTA1 extracted | off30b | met |
 | power | <= 150 uW | not measured on the committed bench; 131.6 uW on a deck with forced timepoints on every phase edge | tt | transistors, caps1 extracted | f2_power_tt | whole-modulator run over its limit |
 | stab_fast, stab_slow | >= 50 deg | 81.2 deg, 57.5 deg | ff_hot | transistors, OTA1 extracted | mrg_stab | met |
 | startup | <= 20 us | 0.39 us | ss_cold | transistors | earlier CI run | met |
